@@ -10,7 +10,7 @@ BUILD   := build
 RTL     := rtl/sequencer_cosim.v rtl/sequencer.sv
 COSIM   := $(BUILD)/sequencer_cosim.so
 
-.PHONY: all deps cosim sim signoff pending unit test clean
+.PHONY: all deps cosim layout sim signoff pending unit test mismatch crossings clean
 
 all: cosim
 
@@ -20,7 +20,7 @@ all: cosim
 
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
-	@for tool in $(NGSPICE) verilator signoff; do \
+	@for tool in $(NGSPICE) verilator magic netgen klayout signoff; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 
@@ -40,14 +40,39 @@ $(COSIM): $(RTL) | deps
 cosim: $(COSIM)
 
 # ------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUTS  := $(BUILD)/layout/tia_core.gds $(BUILD)/layout/feedback_bank.gds
+
+$(BUILD)/layout/%.gds: layout/%.tcl | deps
+	mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1 \
+	    || { cat $(BUILD)/layout/$*.log; exit 1; }
+	test -f $@ || { cat $(BUILD)/layout/$*.log; exit 1; }
+
+layout: $(LAYOUTS)
+
+# ------------------------------------------------------------------
 # Simulation and sign-off
 # ------------------------------------------------------------------
 
-sim: cosim
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+sim: cosim layout
 	signoff sim $(CONFIG) channel --corner tt
 
-signoff: cosim
-	signoff run $(CONFIG)
+# Every configuration in signoff/ runs whole, the channel's last so that its
+# verdict is the last line.
+signoff: cosim layout
+	@status=0; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -56,10 +81,33 @@ pending:
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-test: cosim
-	signoff run $(CONFIG)
+test: signoff
 	@$(MAKE) --no-print-directory pending
 	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------
+# Runs outside CI
+# ------------------------------------------------------------------
+
+# Fixed-seed mismatch samples: the self-test at every corner, the ac and
+# supply benches at tt.
+MISMATCH := $(foreach corner,tt ss_cold ff_hot,$(BUILD)/mismatch/selftest-$(corner)) \
+            $(BUILD)/mismatch/ac-tt $(BUILD)/mismatch/supply-tt
+
+$(BUILD)/mismatch/selftest-%: cosim layout
+	signoff sim $(CONFIG) selftest --corner $* --samples 10 --out $@ > $@.log 2>&1; \
+	    status=$$?; cat $@.log; exit $$status
+
+$(BUILD)/mismatch/ac-tt $(BUILD)/mismatch/supply-tt: cosim layout
+	signoff sim $(CONFIG) $(word 1,$(subst -, ,$(notdir $@))) --corner tt --samples 20 --out $@ > $@.log 2>&1; \
+	    status=$$?; cat $@.log; exit $$status
+
+mismatch:
+	rm -rf $(BUILD)/mismatch && mkdir -p $(BUILD)/mismatch
+	$(MAKE) --no-print-directory $(MISMATCH)
+
+crossings: cosim layout
+	signoff run crossings/cmut_rx_crossings.toml
 
 clean:
 	rm -rf $(BUILD)

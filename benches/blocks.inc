@@ -4,7 +4,8 @@
 
 * The loop and injector benches open one net of the channel, so they wire
 * the five blocks here with the wire estimates of the channel top. The
-* nets IN_CORE, DRIVER, LOAD, INJECTED and SENSE are joined by the deck.
+* nets IN_CORE, DRIVER, LOAD, INJECTED, SENSE and DAMP_SENSE are joined
+* by the deck.
 
 .include fixture.spice
 
@@ -19,10 +20,11 @@ X_element   IN VCMUT     cmut_element
 X_stage     OUT 0        next_stage
 X_thresholds VTREF VTH_A VTH_B 0 thresholds
 
-Xcore       IN_CORE DRIVER VREG_CORE VDD 0                         tia_core
-Xbank       IN_CORE LOAD GAIN_HI VDD 0                             feedback_bank
-Xregulator  VDD 0 IREF RX_EN TEST_EN VREG SENSE BIAS_INJ BIAS_CMP  replica_regulator
-Xinjector   VDD 0 INJECTED CODE3 CODE2 CODE1 CODE0 STEER TEST_EN BIAS_INJ test_injector
+Xcore       IN_CORE DRIVER VREG_CORE VNW 0                         tia_core
+Xbank       IN_CORE LOAD GAIN_HI VDD VNW 0                         feedback_bank
+Xregulator  VDD 0 IREF RX_EN TEST_EN VREG SENSE DAMP_SENSE VNW BIAS_INJ BIAS_CMP
++           replica_regulator
+Xinjector   VDD 0 VNW INJECTED CODE3 CODE2 CODE1 CODE0 STEER TEST_EN BIAS_INJ test_injector
 Xcomparator VDD 0 VREG_CORE LOAD VTH_A VTH_B VTREF THSEL STEER TEST_EN BIAS_CMP DECISION
 +           comparator
 
@@ -35,3 +37,4 @@ R_vreg_wire VREG VREG_CORE      0.5
 C_vreg_wire VREG_CORE 0         10f
 C_bias_inj  BIAS_INJ 0          12f
 C_bias_cmp  BIAS_CMP 0          12f
+C_vnw_wire  VNW 0               12f

@@ -1,7 +1,6 @@
 * injector: injected current against code, TIA at low gain
 
 .include blocks.inc
-.param MC_MM_SWITCH=1
 
 * test controls, low gain, STEER held high
 V_rx_en     RX_EN_SOURCE 0 {vdd}
@@ -24,6 +23,7 @@ X_thsel     LOW_SOURCE   THSEL   VDD 0 logic_drive
 * ammeter between the injector and the TIA input
 V_ammeter   INJECTED IN_CORE     0
 R_sense     VREG_CORE SENSE      0.1
+R_damp_sense VREG_CORE DAMP_SENSE 0.1
 R_out_join  DRIVER LOAD          0.1
 
 .control

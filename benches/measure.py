@@ -110,22 +110,78 @@ def loop_gain(driver_voltage, load_voltage, driver_current):
         voltage_ratio * load_current + driver_current + 2 * load_current)
 
 
-def phase_margin(frequency, gain):
-    """Phase margin in degrees and crossover frequency of a loop gain."""
+def unity_crossings(frequency, gain):
+    """Every frequency where the loop gain passes one, with the phase margin there.
+
+    A loop that dips below one and rises again, or a band-pass loop that
+    starts below one, has several crossings, and each can set the margin.
+    Returns a list of (frequency, margin in degrees, falling) in order.
+    """
     magnitude = np.abs(gain)
-    if magnitude[0] <= 1:
-        raise MeasureError("loop gain is below one at the lowest frequency")
-    below = np.nonzero(magnitude < 1)[0]
-    if len(below) == 0:
-        raise MeasureError("loop gain never falls below one")
-    upper = below[0]
-    lower = upper - 1
-    share = math.log(magnitude[lower]) / (math.log(magnitude[lower]) - math.log(magnitude[upper]))
-    crossover = math.exp(math.log(frequency[lower]) + share * (math.log(frequency[upper]) - math.log(frequency[lower])))
+    if np.any(magnitude == 0):
+        raise MeasureError("loop gain is zero at some frequency")
+    level = np.log(magnitude)
     phase = np.degrees(np.unwrap(np.angle(gain)))
     phase -= 360 * round(phase[0] / 360)
-    phase_at = phase[lower] + share * (phase[upper] - phase[lower])
-    return 180 + phase_at, crossover
+    found = []
+    for lower in np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]:
+        upper = lower + 1
+        if level[lower] == 0:
+            continue
+        share = level[lower] / (level[lower] - level[upper])
+        crossing = math.exp(math.log(frequency[lower]) + share * (math.log(frequency[upper]) - math.log(frequency[lower])))
+        phase_at = phase[lower] + share * (phase[upper] - phase[lower])
+        # angular distance from -180 degrees, so a crossing on either side
+        # of the critical point counts, as at the low edge of a band-pass loop
+        margin = 180 - abs((phase_at + 180) % 360 - 180)
+        found.append((crossing, margin, bool(level[upper] < level[lower])))
+    if not found:
+        raise MeasureError("loop gain never crosses one")
+    # The distance from -180 degrees can't tell a loop that has passed the
+    # critical point, so a loop that encircles -1 gets every margin negative.
+    if encirclements(frequency, gain) != 0:
+        found = [(crossing, -margin, falling) for crossing, margin, falling in found]
+    return found
+
+
+def encirclements(frequency, gain):
+    """Net turns of the loop gain around -1 over the sweep, clockwise positive.
+
+    Counts the passes of the phase through an odd multiple of 180 degrees
+    while the gain is above one, with the direction of each pass.
+    """
+    level = np.log(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360 * round(phase[0] / 360)
+    turns = 0
+    for lower in range(len(phase) - 1):
+        upper = lower + 1
+        first = math.ceil((min(phase[lower], phase[upper]) - 180) / 360)
+        last = math.floor((max(phase[lower], phase[upper]) - 180) / 360)
+        for turn in range(first, last + 1):
+            critical = 180 + 360 * turn
+            if phase[upper] == phase[lower] or critical == phase[upper]:
+                continue
+            share = (critical - phase[lower]) / (phase[upper] - phase[lower])
+            if level[lower] + share * (level[upper] - level[lower]) > 0:
+                turns += 1 if phase[upper] < phase[lower] else -1
+    return turns
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees and crossover frequency of a loop with one crossing."""
+    if np.abs(gain[0]) <= 1:
+        raise MeasureError("loop gain is below one at the lowest frequency")
+    crossings = unity_crossings(frequency, gain)
+    if len(crossings) != 1:
+        raise MeasureError(f"loop gain crosses one {len(crossings)} times")
+    return crossings[0][1], crossings[0][0]
+
+
+def dip_gain(frequency, gain, crossings):
+    """Least loop gain below the highest crossing, where a dip would cut the loop."""
+    below = frequency < max(crossing for crossing, _, _ in crossings)
+    return float(np.min(np.abs(gain[below]))) if np.any(below) else float(np.abs(gain[0]))
 
 
 # ------------------------------------------------------------------
@@ -206,38 +262,46 @@ def post_channel(arguments):
 
 
 def post_loop(arguments):
-    prefix = arguments[0]
+    """Margins of each named loop at every unity crossing; the worst is the figure."""
     worst = None
-    for name in arguments[1:]:
+    for name in arguments:
         voltage_run = read_table(folder_file(f"{name}_voltage.txt"))
         current_run = read_table(folder_file(f"{name}_current.txt"))
         frequency = column(voltage_run, "frequency")
         if not np.allclose(frequency, column(current_run, "frequency")):
             raise MeasureError(f"{name}: the two runs have other frequencies")
+        frequency = frequency.real
         gain = loop_gain(column(voltage_run, "driver"), column(voltage_run, "load"),
                          column(current_run, "probe_current"))
-        margin, crossover = phase_margin(frequency.real, gain)
+        crossings = unity_crossings(frequency, gain)
+        margin = min(margin for _, margin, _ in crossings)
+        falling = [crossing for crossing, _, down in crossings if down]
         report(f"{name}_phase_margin_deg", margin)
-        report(f"{name}_crossover_khz", crossover / 1e3)
+        report(f"{name}_crossings", len(crossings))
+        report(f"{name}_crossover_khz", (max(falling) if falling else crossings[-1][0]) / 1e3)
+        report(f"{name}_dip_gain", dip_gain(frequency, gain, crossings))
         report(f"{name}_dc_gain", abs(gain[0]))
         if "in_core" in voltage_run:
             open_loop = abs(voltage_run["driver"][0] / voltage_run["in_core"][0])
             report(f"{name}_a0", open_loop)
-            if name == arguments[1]:
+            if name == arguments[0]:
                 report("a0", open_loop)
-        if worst is None or margin < worst[0]:
-            worst = (margin, crossover)
+        if worst is None or margin < worst:
+            worst = margin
     if worst is None:
         raise MeasureError("no loop named")
-    report("phase_margin_deg", worst[0])
-    if prefix == "crossover":
-        report("crossover_khz", worst[1] / 1e3)
+    report("phase_margin_deg", worst)
 
 
 def post_settle(arguments):
-    """Each argument is a window START:STOP in seconds; STOP may be 'end'."""
+    """Each argument is a window START:STOP in seconds; STOP may be 'end'.
+
+    Settling is judged against VREG's own level, so its last value is also
+    printed against the replica's.
+    """
     columns = read_table(folder_file("startup.txt"))
     time, level = column(columns, "time"), column(columns, "vreg")
+    replica = column(columns, "replica")
     if not arguments:
         raise MeasureError("settle needs at least one window")
     longest = 0.0
@@ -247,6 +311,9 @@ def post_settle(arguments):
         report(f"settle_{number + 1}_us", settle * 1e6)
         longest = max(longest, settle)
     report("settle_us", longest * 1e6)
+    report("vreg_final_v", level[-1])
+    report("replica_v", replica[-1])
+    report("vreg_error_mv", (level[-1] - replica[-1]) * 1e3)
 
 
 def post_status(arguments):

@@ -12,6 +12,7 @@ set wr_singlescale
 set wr_vecnames
 tran 5n 70u 0 20n uic
 let vreg = v(xdut.vreg)
-wrdata startup.txt vreg
+let replica = v(xdut.xregulator.replica)
+wrdata startup.txt vreg replica
 .endc
 .end

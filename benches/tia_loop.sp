@@ -21,6 +21,7 @@ X_thsel     LOW_SOURCE   THSEL   VDD 0 logic_drive
 V_probe     LOAD DRIVER  dc 0 ac 1
 I_probe     0 LOAD       dc 0 ac 0
 R_sense     VREG_CORE SENSE 0.1
+R_damp_sense VREG_CORE DAMP_SENSE 0.1
 R_injected  INJECTED IN_CORE 0.1
 
 .control

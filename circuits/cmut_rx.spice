@@ -9,22 +9,23 @@
 * Signal path
 * ------------------------------------------------------------------
 
-Xcore       IN_CORE OUT_CORE VREG_CORE VDD VSS                     tia_core
-Xbank       IN_CORE OUT_CORE GAIN_HI VDD VSS                        feedback_bank
+Xcore       IN_CORE OUT_CORE VREG_CORE VNW VSS                     tia_core
+Xbank       IN_CORE OUT_CORE GAIN_HI VDD VNW VSS                    feedback_bank
 
 * ------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------
 
-* VSENSE is taken at the core end of the VREG strap, so the loop holds
-* the rail where the fingers draw from it.
-Xregulator  VDD VSS IREF RX_EN TEST_EN VREG VREG_CORE BIAS_INJ BIAS_CMP replica_regulator
+* Both loops sense the rail at the core end of the VREG strap, so they hold
+* it where the fingers draw from it.
+Xregulator  VDD VSS IREF RX_EN TEST_EN VREG VREG_CORE VREG_CORE VNW BIAS_INJ BIAS_CMP
++           replica_regulator
 
 * ------------------------------------------------------------------
 * Self-test
 * ------------------------------------------------------------------
 
-Xinjector   VDD VSS IN_CORE CODE3 CODE2 CODE1 CODE0 STEER TEST_EN BIAS_INJ test_injector
+Xinjector   VDD VSS VNW IN_CORE CODE3 CODE2 CODE1 CODE0 STEER TEST_EN BIAS_INJ test_injector
 Xcomparator VDD VSS VREG_CORE OUT_CORE VTH_A VTH_B VTREF THSEL STEER TEST_EN BIAS_CMP DECISION
 +           comparator
 
@@ -46,5 +47,8 @@ C_vreg_wire VREG_CORE VSS                    10f
 * bias lines to the self-test blocks, about 150 um each
 C_bias_inj  BIAS_INJ VSS                     12f
 C_bias_cmp  BIAS_CMP VSS                     12f
+
+* well bias to the core, the bank and the injector, about 150 um
+C_vnw_wire  VNW VSS                          12f
 
 .ends cmut_rx

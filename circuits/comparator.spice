@@ -10,10 +10,11 @@
 
 * One whole core finger on VREG, so TRIP follows the rest level of OUT over
 * corners. A quarter finger tripped 11 to 12 mV high from the kit's
-* narrow-width terms. W, L and the well tie must stay in step with tia_core,
-* whose pfet wells sit at VDD.
+* narrow-width terms. W and L must stay in step with tia_core. The core's
+* wells sit on VNW, which equals VDD at DC, and this finger runs in test
+* mode only, so its well stays on VDD.
 XTN    TRIP     TRIP     TRS    VSS   sky130_fd_pr__nfet_01v8_lvt  W=8     L=0.5   ad=2.32   as=2.32   pd=16.58  ps=16.58   $ core finger, 10 uA in test only
-XTP    TRIP     TRIP     VREG   VDD   sky130_fd_pr__pfet_01v8_lvt  W=20    L=0.5   ad=5.8    as=5.8    pd=40.58  ps=40.58
+XTP    TRIP     TRIP     VREG   VDD   sky130_fd_pr__pfet_01v8_lvt  W=20    L=1     ad=5.8    as=5.8    pd=40.58  ps=40.58
 XTS    TRS      TEST_EN  VSS    VSS   sky130_fd_pr__nfet_01v8      W=16    L=0.15  ad=4.64   as=4.64   pd=32.58  ps=32.58   $ full VDD on the gate, shifts TRIP by about 0.3 mV
 
 * ------------------------------------------------------------------

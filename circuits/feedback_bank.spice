@@ -2,7 +2,7 @@
 * feedback_bank.spice: switched feedback resistors of the receive TIA
 * ------------------------------------------------------------------
 
-.subckt feedback_bank IN OUT GAIN_HI VDD VSS
+.subckt feedback_bank IN OUT GAIN_HI VDD VNW VSS
 
 * ------------------------------------------------------------------
 * High-gain string R_H
@@ -50,7 +50,7 @@ XRL5   L2   OUT  VSS sky130_fd_pr__res_high_po W=0.35 L=6.2
 XRL6   L2   OUT  VSS sky130_fd_pr__res_high_po W=0.35 L=6.2
 XRL7   L2   OUT  VSS sky130_fd_pr__res_high_po W=0.35 L=6.2
 XMSN   IN   GATE_N LEG VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ under 1% of the leg at ss_cold
-XMSP   IN   GATE_P LEG VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ helps only at fast corners, keeps the gate symmetric
+XMSP   IN   GATE_P LEG VNW sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ helps only at fast corners; well on VNW, off the raw supply
 
 * ------------------------------------------------------------------
 * Gate drive
@@ -60,14 +60,5 @@ XMI1N  GATE_N GAIN_HI VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0
 XMI1P  GATE_N GAIN_HI VDD VDD sky130_fd_pr__pfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI2N  GATE_P GATE_N  VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XMI2P  GATE_P GATE_N  VDD VDD sky130_fd_pr__pfet_01v8 W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------
-
-C_leg     LEG    VSS   3f
-C_gate_n  GATE_N VSS   2f
-C_gate_p  GATE_P VSS   2f
-C_string  IN     OUT   0.5f
 
 .ends feedback_bank

@@ -2,7 +2,7 @@
 * replica_regulator.spice: replica-biased supply rail of the TIA core
 * ------------------------------------------------------------------
 
-.subckt replica_regulator VDD VSS IREF RX_EN TEST_EN VREG VSENSE BIAS_INJ BIAS_CMP
+.subckt replica_regulator VDD VSS IREF RX_EN TEST_EN VREG VSENSE DSENSE VNW BIAS_INJ BIAS_CMP
 
 * ------------------------------------------------------------------
 * Enable logic
@@ -56,7 +56,7 @@ XMPR   REPLICA PBIAS VDD  VDD  sky130_fd_pr__pfet_01v8 W=20  L=1    ad=5.8  as=5
 * Same W and L as one core finger, so the core draws sixteen times the
 * replica current once VREG equals the replica's supply node.
 XRN    TRIP   TRIP   VSS     VSS     sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRP    TRIP   TRIP   REPLICA VDD     sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRP    TRIP   TRIP   REPLICA VNW     sky130_fd_pr__pfet_01v8_lvt W=20 L=1   ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ------------------------------------------------------------------
 * Reference filter
@@ -98,7 +98,8 @@ XM4    GATE   MIRROR   VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0
 * Pass device
 * ------------------------------------------------------------------
 
-XPASS  VREG   GATE     VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ 220 uA for core and shunt in 0.3 V at ss_cold
+XPASS1 VREG   GATE     VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=640 L=4 ad=185.6 as=185.6 pd=1280.58 ps=1280.58  $ L = 4 cuts gds, which sets the in-band supply rejection
+XPASS2 VREG   GATE     VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=640 L=4 ad=185.6 as=185.6 pd=1280.58 ps=1280.58  $ two halves, the kit bins stop at W = 640
 XCC    GATE   VDD      sky130_fd_pr__cap_mim_m3_1 W=88 L=88                                                 $ dominant pole, sets the crossover
 XGOFF  GATE   RX_EN    VDD  VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCREG  VREG   VSS      sky130_fd_pr__cap_mim_m3_1 W=100 L=100                                               $ 20 pF rail bypass
@@ -109,12 +110,13 @@ XDIS   VREG   RX_N     VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.
 * ------------------------------------------------------------------
 
 * The main loop crosses over near 50 kHz, so in the signal band only the
-* damper holds VREG. It senses the rail at the core through C1, amplifies
-* about thirteen times in XDA and drives the shunt pfet XSH through C2, which
-* holds the rail near 100 Ohm from 1.3 to 3.9 MHz, so the core pfets add
-* their gm. Both gates are biased through long resistors that the start-up
-* window shorts.
-XC1    VSENSE  DAMP_IN  sky130_fd_pr__cap_mim_m3_1 W=63 L=63                                      $ 8 pF, corner near 11 kHz
+* damper holds VREG. It senses the rail at the core through C1 (DSENSE),
+* amplifies in XDA against a current-source load and drives the shunt pfet
+* XSH through C2, which holds the rail near 60 Ohm from 1.3 to 3.9 MHz, so
+* the core pfets add their gm. The load's gate follows DAMP_D only below
+* about 20 kHz and is held to VREG above. All three gates are biased through
+* long resistors that the start-up window shorts.
+XC1    DSENSE  DAMP_IN  sky130_fd_pr__cap_mim_m3_1 W=63 L=63                                      $ 8 pF, corner near 11 kHz
 XRB1   DAMP_IN DI1     VSS  sky130_fd_pr__res_high_po W=0.35 L=200   $ 186 kOhm a unit, 1.9 MOhm in all
 XRB2   DI1     DI2     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
 XRB3   DI2     DI3     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
@@ -126,10 +128,25 @@ XRB8   DI7     DI8     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
 XRB9   DI8     DI9     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
 XRB10  DI9     DAMP_BN VSS  sky130_fd_pr__res_high_po W=0.35 L=200
 XDAB   DAMP_IN BYPASS  DAMP_BN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDBIAS DAMP_BN DAMP_BN VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=4  L=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 10 uA, sets about 65 uA in XDA
-XDFEED DAMP_BN PBIAS   VDD  VDD sky130_fd_pr__pfet_01v8     W=20 L=1   ad=5.8  as=5.8  pd=40.58 ps=40.58
-XDA    DAMP_D  DAMP_IN VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ 1 mS, its noise sets the rail's in band
-XRD    VDD     DAMP_D  VSS  sky130_fd_pr__res_high_po W=1 L=40                                    $ 13 kOhm, gain near 13 with 0.8 V of drop
+XDBIAS DAMP_BN DAMP_BN VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=1  L=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ sets DAMP_IN, and so XDA's current
+XDFEED DAMP_BN PBIAS   VDD  VDD sky130_fd_pr__pfet_01v8     W=4 L=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XDA    DAMP_D  DAMP_IN VSS  VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 27 uA at tt, gm near 0.4 mS
+
+* current-source load, a diode below 20 kHz
+XDL    DAMP_D  LOAD_G  VREG VREG sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ source on VREG, so supply ripple never reaches DAMP_D
+XRL1   DAMP_D  LG1     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XRL2   LG1     LG2     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XRL3   LG2     LG3     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XRL4   LG3     LG4     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XRL5   LG4     LG5     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XRL6   LG5     LG6     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XRL7   LG6     LG7     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XRL8   LG7     LG8     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XRL9   LG8     LG9     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XRL10  LG9     LOAD_G  VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XCL    LOAD_G  VREG    sky130_fd_pr__cap_mim_m3_1 W=45 L=45                                       $ 4 pF to VREG, 21 kHz with the string
+XLBN   DAMP_D  BYPASS   LOAD_G VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLBP   DAMP_D  BYPASS_N LOAD_G VREG sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 XC2    DAMP_D  SHUNT_G  sky130_fd_pr__cap_mim_m3_1 W=25 L=25                                      $ 1.3 pF, four times the shunt gate
 XRG1   SHUNT_G SI1     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
@@ -143,10 +160,39 @@ XRG8   SI7     SI8     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
 XRG9   SI8     SI9     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
 XRG10  SI9     SHUNT_B VSS  sky130_fd_pr__res_high_po W=0.35 L=200
 XSHB   SHUNT_G BYPASS  SHUNT_B VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSBIAS SHUNT_B SHUNT_B VREG VREG sky130_fd_pr__pfet_01v8_lvt W=3  L=0.35 ad=0.87 as=0.87 pd=6.58  ps=6.58   $ 1/20 of the shunt
+XSBIAS SHUNT_B SHUNT_B VREG VREG sky130_fd_pr__pfet_01v8_lvt W=6  L=0.35 ad=0.87 as=0.87 pd=6.58  ps=6.58   $ 2 uA copy, DIBL makes XSH carry about 29 uA at tt
 XSSRC1 SHUNT_B IREF    VSS  VSS sky130_fd_pr__nfet_01v8     W=2  L=8    ad=0.58 as=0.58 pd=4.58  ps=4.58   $ two units, 2 uA into the shunt's bias copy
 XSSRC2 SHUNT_B IREF    VSS  VSS sky130_fd_pr__nfet_01v8     W=2  L=8    ad=0.58 as=0.58 pd=4.58  ps=4.58
-XSH    VSS     SHUNT_G VREG VREG sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ about 60 uA, wide for gm
+XSH    VSS     SHUNT_G VREG VREG sky130_fd_pr__pfet_01v8_lvt W=36 L=0.35 ad=10.4 as=10.4 pd=72.58  ps=72.58   $ gm sets the rail's 60 Ohm, W limited by the damper's 45 degrees at ff_hot
+
+* ------------------------------------------------------------------
+* Well bias
+* ------------------------------------------------------------------
+
+* VNW is VDD through two RC sections (1.9 MOhm and 4 pF, then 0.93 MOhm and
+* 2 pF), so supply ripple in the signal band stays off the n-wells of the
+* core, the replica and the injector's output cascodes, whose body effect
+* would carry it to OUT. It carries only junction leakage, and the start-up
+* window shorts both strings so the wells come up with VDD.
+XRW1   VDD     W1      VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XRW2   W1      W2      VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XRW3   W2      W3      VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XRW4   W3      W4      VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XRW5   W4      W5      VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XRW6   W5      W6      VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XRW7   W6      W7      VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XRW8   W7      W8      VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XRW9   W8      W9      VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XRW10  W9      WELL_F  VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XCW1   WELL_F  VSS     sky130_fd_pr__cap_mim_m3_1 W=45 L=45                                       $ 4 pF, 21 kHz with the first string
+XRW11  WELL_F  W11     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XRW12  W11     W12     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XRW13  W12     W13     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XRW14  W13     W14     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XRW15  W14     VNW     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
+XCW2   VNW     VSS     sky130_fd_pr__cap_mim_m3_1 W=32 L=32                                       $ 2 pF, 85 kHz with the second
+XWBP1  WELL_F  BYPASS_N VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XWBP2  VNW     BYPASS_N WELL_F VNW sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------
 * Pass-gate pre-bias
@@ -155,7 +201,7 @@ XSH    VSS     SHUNT_G VREG VREG sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 ad=17.4
 * For the start-up window the gate hangs on a 1/22 copy of the pass
 * device carrying the replica current, so the rail starts near its level.
 * The ratio covers the core and the damper's shunt current.
-XPCOPY PRESET PRESET   VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=3.6 L=0.5 ad=1.04 as=1.04 pd=7.78 ps=7.78   $ 80 um over 22
+XPCOPY PRESET PRESET   VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=58 L=4    ad=16.8 as=16.8 pd=116.58 ps=116.58  $ 1280 um over 22
 XPSRC1  PRESET IREF     PS   VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPSRC2  PRESET IREF     PS   VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPSRC3  PRESET IREF     PS   VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -206,6 +252,8 @@ C_filter  FILTERED VSS  5f
 C_iref    IREF     VSS  20f
 C_damp_in DAMP_IN  VSS  5f
 C_damp_d  DAMP_D   VSS  5f
+C_load_g  LOAD_G   VSS  5f
+C_well    VNW      VSS  5f
 C_shunt_g SHUNT_G  VSS  8f
 C_timer   TIMER    VSS  3f
 

@@ -2,7 +2,7 @@
 * test_injector.spice: 4-bit cascoded current-steering test injector
 * ------------------------------------------------------------------
 
-.subckt test_injector VDD VSS IN CODE3 CODE2 CODE1 CODE0 STEER TEST_EN BIAS
+.subckt test_injector VDD VSS VNW IN CODE3 CODE2 CODE1 CODE0 STEER TEST_EN BIAS
 
 * reference
 * Four units share the 4 uA from the regulator, so the reference's own
@@ -11,6 +11,9 @@ XMR0  REF1 BIAS VDD  VDD sky130_fd_pr__pfet_01v8 W=2    L=4    ad=0.58 as=0.58 p
 XMR3  REF1 BIAS VDD  VDD sky130_fd_pr__pfet_01v8 W=2    L=4    ad=0.58 as=0.58 pd=4.58  ps=4.58
 XMR4  REF1 BIAS VDD  VDD sky130_fd_pr__pfet_01v8 W=2    L=4    ad=0.58 as=0.58 pd=4.58  ps=4.58
 XMR5  REF1 BIAS VDD  VDD sky130_fd_pr__pfet_01v8 W=2    L=4    ad=0.58 as=0.58 pd=4.58  ps=4.58
+* XMR2's drain is the diode node BIAS, so its V_SD falls as VDD rises. At
+* ff_hot it still keeps 0.28 V against a V_DSAT of 0.11 V, and a unit copies
+* the reference within 0.1 % at the three corners.
 XMR1  REF2 VSS  REF1 VDD sky130_fd_pr__pfet_01v8 W=4    L=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ switch replica, always on, 1 um a unit
 XMR2  BIAS VSS  REF2 VDD sky130_fd_pr__pfet_01v8 W=8    L=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58   $ cascode replica, 2 um a unit, so the unit drains match
 XMOFF BIAS TEST_EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ parks the mirror at VDD in receive
@@ -43,16 +46,27 @@ XSI3  CI3 GI3 SRC3 VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.
 XSD3  CD3 GD3 SRC3 VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * output cascodes
-* The cascode gates sit at VSS. Above the switches the stack then needs only
+* In test mode the cascode gates sit at VSS. Above the switches the stack then needs only
 * one pfet threshold, and IN and DUMP stay 0.3 V inside saturation at ff_hot.
-XKI0  IN   VSS CI0 VDD sky130_fd_pr__pfet_01v8 W=2  L=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58     $ 2 um per unit keeps the units 0.38 V out of triode at ss_cold
+* The cascodes at IN sit in a well on VNW, because their drain junctions on
+* a VDD well carried supply ripple into IN at -30 dB. In receive their gates
+* go to VNW, which turns them off, and the CI nodes are held at VSS. Left
+* floating, CI followed VDD through the switches' junctions and carried
+* ripple through the cascodes' wells onto VNW.
+XKI0  IN   KGATE CI0 VNW sky130_fd_pr__pfet_01v8 W=2  L=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58     $ 2 um per unit keeps the units 0.38 V out of triode at ss_cold
 XKD0  DUMP VSS CD0 VDD sky130_fd_pr__pfet_01v8 W=2  L=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XKI1  IN   VSS CI1 VDD sky130_fd_pr__pfet_01v8 W=4  L=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XKI1  IN   KGATE CI1 VNW sky130_fd_pr__pfet_01v8 W=4  L=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
 XKD1  DUMP VSS CD1 VDD sky130_fd_pr__pfet_01v8 W=4  L=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XKI2  IN   VSS CI2 VDD sky130_fd_pr__pfet_01v8 W=8  L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XKI2  IN   KGATE CI2 VNW sky130_fd_pr__pfet_01v8 W=8  L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XKD2  DUMP VSS CD2 VDD sky130_fd_pr__pfet_01v8 W=8  L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XKI3  IN   VSS CI3 VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XKI3  IN   KGATE CI3 VNW sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XKD3  DUMP VSS CD3 VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XKGP  KGATE TEST_EN VNW VNW sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ VNW is quiet, so no ripple reaches the gates
+XKGN  KGATE TEST_EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKC0  CI0  TEN_B   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds CI at VSS in receive
+XKC1  CI1  TEN_B   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKC2  CI2  TEN_B   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKC3  CI3  TEN_B   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * dump load
 XMDUMP DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ near 0.55 V at half scale

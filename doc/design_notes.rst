@@ -116,6 +116,74 @@ The comparator's first cut met four failures in its own deck.
   is the CMUT element's DC current through its 1 MOhm, since the bench holds
   VCMUT at the tt level of IN.
 
+2.6 Supply ripple at OUT
+------------------------
+
+The supply_rejection bench puts 1 V AC on VDD in receive with no input.
+On the first channel OUT carried -1.5 dB of it at 2.6 MHz at tt, high
+gain. The core pfets' wells sat on VDD, and the damper's load resistor
+hung from VDD. The wells of the core, the replica, the bank's pfet gate and
+the injector's output cascodes now sit on VNW, VDD filtered by two RC
+sections in the regulator. The damper's load became a pfet current source.
+With its source on VDD the damper still gave -29.9 dB at tt, and with a
+regular pfet at VREG DAMP_D sat at 0.04 V with XDA in triode. It is now an
+lvt pfet with source and bulk on VREG, and tt gives -41.7 dB.
+
+ss_cold then gave -22.5 dB. Splitting the supply by block in a scratch copy
+of the bench showed the pass device as the main path. At 1.62 V and -20 C
+it kept 0.06 V of V_SD above V_DSAT, and its gds times the rail impedance
+moved VREG by -39.6 dB. The core passes VREG to OUT with its noise gain,
+15 dB at 2.6 MHz and 18 dB at 3.9 MHz. The figures at ss_cold went as
+follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pass device and shunt
+     - VDD to VREG (dB)
+     - VDD to OUT (dB)
+     - Damper margin at ff_hot (deg)
+   * - W = 160, L = 1, shunt W = 30
+     - -39.6
+     - -22.5
+     - 53.2
+   * - W = 320, L = 1
+     - -41.5
+     - -24.8
+     -
+   * - W = 640, L = 2
+     - -44.9
+     - -28.4
+     -
+   * - 2 x W = 640, L = 4
+     - -46.6
+     - -30.6
+     - 53.1
+   * - same, shunt W = 42
+     - -48.7
+     - -33.5
+     - 45.9
+   * - same, shunt W = 36
+     - -47.8
+     - -32.1
+     - 49.1
+
+The pass device is now two W = 640 um, L = 4 um halves (the kit's bins stop
+at W = 640 um) and the shunt is W = 36 um. The injector's CI nodes floated
+near VDD in receive and moved with it at -9 dB. They are now held at VSS
+and the cascode gates at VNW while TEST_EN is low.
+
+2.7 Stretch rows
+----------------
+
+The damper now draws about 55 uA (XDA and the shunt) against 137 uA before
+the rework, but the supply bench still gives 0.251 mA at tt against the
+0.22 mA stretch goal. The core's sixteen fingers take 160 uA, and that
+current sets the noise. At ff_hot the noise is 1.016 nArms against the
+0.9 nArms stretch goal and 1.2 nArms limit. Cutting the core current would
+meet the supply goal and move the noise further from its goal, so both
+stretch rows stay unmet.
+
 3. Benches
 ==========
 
@@ -135,3 +203,152 @@ transient itself and takes the least V_DS minus V_DSAT over the cycle.
 Transient records start at 50 ps, not at zero, so a settling window that
 starts at the origin was refused by the measurement. A window may now start
 up to 1 ns before the first sample.
+
+4. Self-test guard band
+=======================
+
+4.1 Levels
+----------
+
+The self-test compares the comparator's input at the strobe, TRIP minus
+OUT, with VTREF minus the selected threshold. The thresholds and codes are
+placed as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - VTH_A
+     - 102 mV below VTREF
+   * - VTH_B
+     - 235 mV below VTREF
+   * - CODE_HIGH
+     - 1
+   * - CODE_LOW
+     - 12
+
+With VTH_A at 60 mV and VTH_B at 215 mV, a channel with eight of the 22 R_H
+units shorted gave a flip level of 98.7 mV at high gain and 159.1 mV at low
+gain at tt, and passed. A sample at ss_cold with a comparator offset of
+-44 mV failed the (low, VTH_B) step at 215 mV, so that level was also too
+tight for a good part.
+
+The codes stay at 1 and 12. Both gains share one window. With CODE_HIGH = 2
+the high-gain step would be 270 to 340 mV, while code 15 at low gain gives
+only 185 to 230 mV, so the window would have to grow. Code 12 puts the
+low-gain step above the high-gain one at every corner, which keeps VTH_A as
+high as the high-gain step allows.
+
+4.2 Spread of the test
+----------------------
+
+The decision_margin bench runs the four steps with bench logic and then
+bisects VTH_A and VTH_B, each through its own multiplexer path, to the
+level where the decision flips. The offset below is the comparator's input
+at the strobe less the VTH_A flip level, and the tracking is TRIP at the
+strobe less OUT at rest. The table gives the ranges over 20 mismatch
+samples at each corner, both gains together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - High-gain step (mV)
+     - Low-gain step (mV)
+     - Tracking (mV)
+     - Offset (mV)
+     - Offset sigma (mV)
+     - VTH_B less VTH_A flip (mV)
+   * - tt
+     - 146.3 to 157.7
+     - 162.5 to 170.5
+     - -2.8 to 4.2
+     - -39.8 to 29.3
+     - 20
+     - -2.3 to 2.3
+   * - ss_cold
+     - 155.5 to 168.3
+     - 174.5 to 183.4
+     - -9.9 to 3.3
+     - -41.3 to 36.8
+     - 21
+     - -5.3 to 6.8
+   * - ff_hot
+     - 134.1 to 143.7
+     - 148.0 to 154.9
+     - -5.4 to 8.4
+     - -39.8 to 36.8
+     - 20
+     - -2.3 to 3.8
+
+Within a corner the step itself spreads by about 0.7 dB, and the
+comparator's offset dominates the test's spread. An earlier draw of 20
+samples a corner, taken before the feedback bank was drawn, gave an offset
+sigma of 15 to 18 mV. In a scratch copy of the tt sample with -38 mV of
+offset, removing the mismatch of the cross-coupled pfets XCPP and XCPQ
+(W = 1 um, L = 0.35 um) left -9 mV, and removing that of the four input
+devices left -31 mV. The kit gives these latch pfets about 18 mV of
+threshold sigma each.
+
+Near its flip the latch does not decide by the level alone. At ff_hot,
+sample 5, repeated strobes at 110.9 mV and at 112.4 mV decided either way
+from one strobe to the next, with the levels before them, while 100 mV and
+125 mV always decided alike. The decision_margin row's bound of 8 mV allows for this band.
+
+4.3 Margin and rejection
+------------------------
+
+The table gives the least decision margin of the four steps over 20
+samples with the levels of 4.1, and the high-gain flip level of the channel
+with eight R_H units shorted (no mismatch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least margin, 20 samples (mV)
+     - Shorted R_H, flip level (mV)
+     - Shorted R_H, margin at VTH_A (mV)
+   * - tt
+     - 26.7
+     - 98.7
+     - -3.3
+   * - ss_cold
+     - 16.0
+     - 93.3
+     - -8.7
+   * - ff_hot
+     - 8.1
+     - 92.2
+     - -9.8
+
+The two aims conflict. Every good sample passes the 8 mV bound only with
+VTH_A at or below 102.1 mV (sample 5 at ff_hot flips at 110.1 mV), while
+failing the shorted part at tt by the same 8 mV needs 106.7 mV or more.
+VTH_A is placed at 102 mV, so the shorted part fails at every corner
+without mismatch, but at tt by less than the bound. A change to any netlist
+draws new mismatch samples, so the row can fail again without a design
+change.
+
+Over the 120 draws of both sets, the flip level lies from 45 mV below to
+43 mV above the true step. A part is therefore certain to fail only when
+its high-gain transimpedance is below about 95 dBOhm or its gain step lies
+outside about 15 to 30 dB. With the shorted R_H units and mismatch, the
+channel passed VTH_A in 20 of the 60 samples of the earlier draw. To reject
+that part and pass every good part at three sigma, the comparator's offset
+sigma must be below about 6 mV.
+
+4.4 Latch sizing
+----------------
+
+Two larger sizes of the latch pfets XCPP and XCPQ were tried in a scratch
+copy of the channel, to cut the offset that sets the guard band. At
+W = 2 um, L = 0.7 um the strobe bench still decided in 7.8 ns at tt, but 20
+samples of decision_margin at ff_hot gave an offset sigma of 22.9 mV, with
+one sample that printed no margin. At W = 4 um, L = 1 um the latch did not
+decide a one at tt within the strobe window. The pair's long input devices
+(L = 4 um) take a 2 uA tail each, so the integration phase builds little
+gain ahead of the latch. Both trials were dropped and the comparator keeps
+its sizes. A lower offset needs a preamplifier or an offset-cancelled
+latch, which is left open in signoff/pending.

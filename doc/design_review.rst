@@ -14,8 +14,8 @@ The plan was reviewed before design work began, and a second reading of the
 plan found four more cases. The table below gives each failing case, its
 severity, the fix as it is built in the schematic and the bench that covers
 it, with the figure that bench printed at tt. All figures come from the
-schematic, in the run ``signoff run signoff/cmut_rx.toml`` recorded in the
-README.
+run ``signoff run signoff/cmut_rx.toml`` recorded in the README, with
+tia_core and feedback_bank extracted and the other blocks schematic.
 
 .. list-table::
    :header-rows: 1
@@ -33,14 +33,14 @@ README.
      - The ratio is set from the 2.6 MHz step. The bank has 22 equal units
        in R_H and a leg of two units and a fifth (five in parallel) behind
        the transmission gate, a DC ratio of 11.
-     - ac, gain_step_db = 19.97
+     - ac, gain_step_db = 20.14
    * - 2
      - The closed loop has a real input pole near 5 MHz, so Zt at ff_hot is
        close to 100 dBOhm and falls below it if A or C_F slip.
      - Erodes two binding rows
      - Budgeted with the input-pole relation. R_H is 156 kOhm, and A is
        printed at every corner.
-     - ac, zt_high_dbohm = 102.74 (101.88 at ff_hot); tia_loop, a0 = 35.1
+     - ac, zt_high_dbohm = 103.01 (102.23 at ff_hot); tia_loop, a0 = 68.6
    * - 3
      - A NAND latch after a pfet StrongARM whose outputs reset low forces
        DECISION to 1 every half period.
@@ -55,21 +55,21 @@ README.
      - Pass device and OTA mirror of pfet_01v8_lvt, OTA pair of
        nfet_01v8_lvt. The bench prints V_DS minus V_DSAT of the pair and
        the pass device.
-     - regulator_loop, ota_vds_margin_v = 0.55, pass_vds_margin_v = 0.46
-       (0.12 and 0.14 at ss_cold)
+     - regulator_loop, ota_vds_margin_v = 0.46, pass_vds_margin_v = 0.40
+       (0.06 and 0.10 at ss_cold)
    * - 5
      - The low-gain gate at the OUT end has no overdrive at ss_cold, so THD
        is -12 to -30 dB.
      - Blocks thd_low_gain
      - The gate sits at the IN end of the leg, on the virtual ground.
-     - thd, thd_db = -54.7 (-54.3 at ss_cold)
+     - thd, thd_db = -65.0 (-69.2 at ss_cold)
    * - 6
      - Start-up from RX_EN with the pass gate parked at VDD takes 15 to
        66 us at ss_cold.
      - Blocks startup
      - The pass gate is pre-biased for about 5 us by a copy of the pass
        device carrying the replica current, with the OTA degenerated.
-     - startup, settle_us = 6.2
+     - startup, settle_us = 3.03 (6.11 at ss_cold)
    * - 7
      - Replica and mirror noise reaches VREG below the loop crossover and
        the input at about half.
@@ -77,13 +77,13 @@ README.
      - A 1 MOhm, 8 pF filter on the OTA's reference input, shorted during
        start-up. The main loop alone crosses over near 50 kHz (a scratch
        probe of that loop, schematic at tt, not kept).
-     - noise, in_rms_na = 0.74
+     - noise, in_rms_na = 0.87
    * - 8
      - Both StrongARM pairs on one tail weigh their inputs by their own
        common mode, which moves the window edges.
      - Erodes the self-test rows
      - Each pair has its own 2 uA tail from BIAS and a linear range beyond
-       250 mV. VTH_B is placed 215 mV below VTREF (case 14).
+       250 mV. VTH_B is placed 235 mV below VTREF (case 13).
      - selftest and selftest_window at every corner, pass = 1 and
        fail_reported = 1
    * - 9
@@ -99,14 +99,16 @@ README.
      - Blocks injector_accuracy
      - The bench runs the TIA at low gain and prints the largest excursion
        of IN.
-     - injector, error_pct = 4.0 worst of 20 samples, in_excursion_mv = 9.2
+     - injector, error_pct = 5.9 worst of 20 samples, in_excursion_mv = 6.8
    * - 11
      - THD headroom at ff_hot depends on the core's trip point.
      - Erodes thd_low_gain
      - The trip point is 0.49 V at ff_hot and the bench prints the least
-       V_DS minus V_DSAT of the core nfet. The pfet side also limited the
-       swing, which moved the pfet wells to VDD (design notes, 1.1).
-     - thd, core_vds_margin_v = 0.26 (0.21 at ff_hot)
+       headroom of the core nfet and pfet over the cycle. The pfet side also
+       limited the swing, which moved the pfet wells to the DC level of VDD
+       (design notes, 1.1).
+     - thd, nfet_headroom_v = 0.26, pfet_headroom_v = 0.36 (0.21 and 0.24
+       at ff_hot)
    * - 12
      - The main loop crosses over far below the band, so only the 20 pF
        holds VREG from 1.3 to 3.9 MHz and the core pfets add little gm.
@@ -116,13 +118,13 @@ README.
        drives a shunt pfet on VREG. The regulator bench probes both loops at
        VSENSE and prints the rail impedance, held by the project's own row
        rail_impedance (at most 130 Ohm).
-     - regulator_loop, rail_impedance_ohm = 103 (119 at ff_hot),
-       phase_margin_deg = 92
+     - regulator_loop, rail_impedance_ohm = 59 (66 at ff_hot),
+       phase_margin_deg = 50.4
    * - 13
      - No bench makes the upper threshold trip, so a comparator that never
        trips at VTH_B passes, and a step above the window is read as a pass.
      - Lets a dead upper check pass
-     - VTH_B is 215 mV below VTREF. A run with CODE_HIGH = 2 must fail the
+     - VTH_B is 235 mV below VTREF. A run with CODE_HIGH = 2 must fail the
        (high gain, VTH_B) step, held by the project's row selftest_upper.
      - selftest_upper, upper_step_failed = 1 at every corner
    * - 14
@@ -141,14 +143,98 @@ README.
      - The comparator evaluates on the falling edge of STEER itself, and the
        injector steers its current away only after a current-starved delay
        of about 40 ns. The project's row strobe_order holds the gap.
-     - strobe, decision_ns = 6.2, release_ns = 41.7,
-       strobe_margin_ns = 35.5 (29.9 at ff_hot)
+     - strobe, decision_ns = 6.1, release_ns = 41.7,
+       strobe_margin_ns = 35.6 (30.0 at ff_hot)
 
-2. Checked and left as planned
+2. Findings on the first channel
+================================
+
+The findings below concern the first whole channel, simulated on the
+schematic. The table gives each finding with the repair as built and the
+bench or run that covers it. Figures are from the extracted
+core and bank at tt unless a corner is named, in the runs listed in
+doc/corners.rst and the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Finding
+     - Repair as built
+     - Covered by, figure
+   * - 16
+     - Supply rejection near 0 dB in the band. The core pfets' wells sat on
+       VDD and the damper's load resistor hung from VDD.
+     - Wells of the core, the replica, the bank's pfet gate and the
+       injector's output cascodes on VNW, VDD through two RC sections. The
+       damper's load is an lvt pfet current source on VREG. The pass device
+       is two W = 640 um, L = 4 um halves, so its gds moves VREG less
+       (design notes, 2.6).
+     - supply_rejection, project row supply_rejection (at most -30 dB),
+       vdd_to_out_db = -41.6 (-32.7 at ss_cold, -42.5 at ff_hot)
+   * - 17
+     - THD of -38.7 dB at ff, 1.62 V, 85 C with res and cap high, limited
+       by the pfet side.
+     - The pfet wells stay at the DC level of VDD through VNW, which keeps
+       VREG lifted by the body effect. The thd bench prints the headroom
+       of both devices from probe copies of one finger driven from the
+       core's labelled nets, so the figure holds on the extracted core.
+     - crossings run, thd_db = -49.7 at that crossing, pfet_headroom_v =
+       0.120, nfet_headroom_v = 0.142
+   * - 18
+     - The self-test passed R_H from about 60 to 215 kOhm, so a part with
+       eight of 22 R_H units shorted passed.
+     - VTH_A and VTH_B placed from the measured spread of the steps, the
+       comparator's offset and the trip reference's tracking (design
+       notes, 4). The project row decision_margin holds the least margin
+       of the four steps with 20 mismatch samples a corner, and the planted
+       fault fault_circuit (part of R_H shorted at the top level) must fail
+       it. The comparator's offset, about 20 mV sigma, still lets the
+       shorted part pass in some mismatch samples, and that is listed in
+       signoff/pending.
+     - decision_margin, margin_mv = 26.7 worst of 20 samples (16.0 at
+       ss_cold, 8.1 at ff_hot); fault_circuit caught
+   * - 19
+     - The regulator's stability row read the first unity crossing of the
+       OTA loop and the damper together.
+     - regulator_loop probes the OTA loop with the damper's path opened,
+       the damper loop and the composite, and prints the margin at every
+       unity crossing, the least gain of any dip and the count of
+       crossings. A loop whose gain encircles -1 gets a negative margin.
+       The measurement's tests include a loop with a dip under one, a
+       band-pass loop and an unstable loop.
+     - regulator_loop, phase_margin_deg = 50.4 (composite), OTA alone
+       87.6 at 123 kHz
+   * - 20
+     - The damper drew 137 uA of the 0.325 mA supply.
+     - Current-source load and a smaller shunt. The damper draws about
+       55 uA. Both stretch rows stay unmet, and the trade is recorded in
+       the design notes, 2.7.
+     - supply, idd_ma = 0.251. noise, in_rms_na = 1.015 at ff_hot
+       against the 0.9 nArms stretch goal
+   * - 21
+     - Comments in tia_core misdescribed the comparator's copy and the
+       trip point. The injector's reference cascode XMR2 was thought to
+       sit in triode. The startup bench compared VREG only with its own
+       last value.
+     - Comments corrected. XMR2 keeps 0.28 V of V_SD against 0.11 V of
+       V_DSAT at ff_hot, and a unit copies the reference within 0.1 %, so
+       it was kept. The residual error without mismatch (1.55 % at
+       ss_cold) comes from the 4 uA sink in the regulator, whose V_DS
+       follows the injector's bias node. The startup bench prints VREG's
+       final level against the replica's.
+     - injector without mismatch, error_pct = 0.43 (1.55 at ss_cold), from
+       ``signoff sim`` with no samples. startup, vreg_error_mv = -0.085
+   * - 22
+     - The locked limits had changed in one reason text.
+     - The lock was copied again.
+     - ``signoff lock`` in CI
+
+3. Checked and left as planned
 ==============================
 
 The reviewers found the supply current, the TIA phase margin, flicker
 noise, injector mismatch, the comparator's input range and the sequence
-length sound. The supply current has since grown to 0.32 mA by the rail
-damper, within the specification's 0.55 mA and above its 0.22 mA stretch
-goal.
+length sound. The supply current is now 0.25 mA with the rail damper,
+within the specification's 0.55 mA and above its 0.22 mA stretch goal.

@@ -59,6 +59,47 @@ def expected_loop(frequency, transconductance=2e-3, output_resistance=20e3,
     return transconductance * driver_load * input_impedance / (feedback_resistance + input_impedance)
 
 
+def write_loop(folder, name, frequency, gain):
+    """Probe runs of an ideal voltage driver, whose loop gain is -driver / load."""
+    write_complex(folder / f"{name}_voltage.txt", "frequency", frequency,
+                  {"driver": -gain, "load": np.ones_like(gain)})
+    write_complex(folder / f"{name}_current.txt", "frequency", frequency,
+                  {"probe_current": np.full_like(gain, 1 - 1e-12)})
+
+
+def dip_loop(frequency):
+    """Notch to 0.15 at 1 MHz and an all-pass lag: two crossings, the first the worse.
+
+    The all-pass lag stays short of 180 degrees, so the loop is stable, as a
+    delay with a gain of 3 would not be.
+    """
+    x = np.asarray(frequency) / 1e6
+    notch = (1 - x ** 2 + 2j * 0.05 * x) / (1 - x ** 2 + 2j * 1.0 * x)
+    return 3 * notch * (1 - 1j * x) / (1 + 1j * x)
+
+
+def band_loop(frequency):
+    """Band-pass loop: rises through one at 100 Hz, falls through it near 17 MHz."""
+    s = 1j * np.asarray(frequency)
+    return 100 * (s / 1e4) / ((1 + s / 1e4) * (1 + s / 1e6) * (1 + s / 3e6))
+
+
+def reference_crossings(loop, low, high):
+    """Crossings and margins of a loop from a fine grid and its exact phase."""
+    fine = np.logspace(math.log10(low), math.log10(high), 400001)
+    level = np.log(np.abs(loop(fine)))
+    found = []
+    for index in np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]:
+        phase = math.degrees(np.angle(loop(fine[index])))
+        found.append((fine[index], 180 - abs((phase + 180) % 360 - 180)))
+    return found
+
+
+def printed_figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
 def square(time, frequency):
     return (np.mod(time * frequency, 1.0) < 0.5).astype(float)
 
@@ -187,23 +228,116 @@ def test_phase_margin_refuses_a_loop_without_crossover():
         measure.phase_margin(frequency, 1e9 / (1 + 1j * frequency / 1e3))
 
 
+def test_unity_crossings_of_a_loop_with_a_dip():
+    frequency = np.logspace(4, 8, 201)
+    expected = reference_crossings(dip_loop, 1e4, 1e8)
+    found = measure.unity_crossings(frequency, dip_loop(frequency))
+    assert len(expected) == 2
+    assert [down for _, _, down in found] == [True, False]
+    for (crossing, margin, _), (reference, reference_margin) in zip(found, expected):
+        assert crossing == pytest.approx(reference, rel=0.01)
+        assert margin == pytest.approx(reference_margin, abs=0.5)
+
+
+def test_unity_crossings_of_a_band_pass_loop():
+    frequency = np.logspace(1, 9, 401)
+    expected = reference_crossings(band_loop, 1e1, 1e9)
+    found = measure.unity_crossings(frequency, band_loop(frequency))
+    assert len(expected) == 2
+    assert [down for _, _, down in found] == [False, True]
+    for (crossing, margin, _), (reference, reference_margin) in zip(found, expected):
+        assert crossing == pytest.approx(reference, rel=0.01)
+        assert margin == pytest.approx(reference_margin, abs=0.5)
+
+
+def test_phase_margin_refuses_several_crossings():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(np.logspace(4, 8, 201), dip_loop(np.logspace(4, 8, 201)))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(np.logspace(1, 9, 401), band_loop(np.logspace(1, 9, 401)))
+
+
+@pytest.mark.parametrize("name, loop, low, high, worst, falling", [
+    ("dip", dip_loop, 1e4, 1e8, 0, 0),
+    ("band", band_loop, 1e1, 1e9, 1, 1),
+])
+def test_loop_post_reports_the_worst_crossing(tmp_path, monkeypatch, capsys, name, loop, low, high, worst, falling):
+    frequency = np.logspace(math.log10(low), math.log10(high), int(50 * math.log10(high / low)) + 1)
+    write_loop(tmp_path, name, frequency, loop(frequency))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["loop", name]) == 0
+    printed = printed_figures(capsys)
+    expected = reference_crossings(loop, low, high)
+    margins = [margin for _, margin in expected]
+    assert margins.index(min(margins)) == worst
+    assert printed[f"{name}_crossings"] == 2
+    assert printed[f"{name}_phase_margin_deg"] == pytest.approx(min(margins), abs=0.5)
+    assert printed[f"{name}_crossover_khz"] == pytest.approx(expected[falling][0] / 1e3, rel=0.01)
+    assert printed["phase_margin_deg"] == printed[f"{name}_phase_margin_deg"]
+
+
+def test_loop_post_reads_the_dip_under_one(tmp_path, monkeypatch, capsys):
+    frequency = np.logspace(4, 8, 201)
+    write_loop(tmp_path, "dip", frequency, dip_loop(frequency))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["loop", "dip"]) == 0
+    printed = printed_figures(capsys)
+    assert printed["dip_dip_gain"] == pytest.approx(0.15, rel=0.02)
+    assert printed["dip_dc_gain"] == pytest.approx(abs(dip_loop(frequency[0])), rel=1e-6)
+    assert printed["dip_crossover_khz"] == pytest.approx(reference_crossings(dip_loop, 1e4, 1e8)[0][0] / 1e3, rel=0.01)
+
+
 @pytest.mark.parametrize("order", [("high", "low"), ("low", "high")])
 def test_loop_post_takes_the_worse_loop(tmp_path, monkeypatch, capsys, order):
     frequency = np.logspace(1, 9, 401)
     gains = {"high": 1e3 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 3e6)),
              "low": 1e3 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 3e5))}
     for name, gain in gains.items():
-        # a pure voltage driver: the current run sees the whole probe current
-        write_complex(tmp_path / f"{name}_voltage.txt", "frequency", frequency,
-                      {"driver": -gain, "load": np.ones_like(gain)})
-        write_complex(tmp_path / f"{name}_current.txt", "frequency", frequency,
-                      {"probe_current": np.full_like(gain, 1 - 1e-12)})
+        write_loop(tmp_path, name, frequency, gain)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["loop", "crossover", *order]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    low_margin = float(printed["low_phase_margin_deg"])
-    assert float(printed["high_phase_margin_deg"]) > low_margin + 10
-    assert float(printed["phase_margin_deg"]) == low_margin
+    assert measure.main(["loop", *order]) == 0
+    printed = printed_figures(capsys)
+    low_margin = printed["low_phase_margin_deg"]
+    assert printed["high_phase_margin_deg"] > low_margin + 10
+    assert printed["phase_margin_deg"] == low_margin
+
+
+@pytest.mark.parametrize("order", [("dip", "band"), ("band", "dip")])
+def test_loop_post_takes_the_worst_of_several_crossings_in_either_order(tmp_path, monkeypatch, capsys, order):
+    frequency = np.logspace(1, 9, 401)
+    write_loop(tmp_path, "dip", frequency, dip_loop(frequency))
+    write_loop(tmp_path, "band", frequency, band_loop(frequency))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["loop", *order]) == 0
+    printed = printed_figures(capsys)
+    band_worst = min(margin for _, margin in reference_crossings(band_loop, 1e1, 1e9))
+    assert printed["dip_phase_margin_deg"] > printed["band_phase_margin_deg"] + 10
+    assert printed["band_phase_margin_deg"] == pytest.approx(band_worst, abs=0.5)
+    assert printed["phase_margin_deg"] == printed["band_phase_margin_deg"]
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "other_frequencies"])
+def test_loop_post_fails_on_a_bad_run(tmp_path, monkeypatch, damage):
+    frequency = np.logspace(1, 9, 401)
+    write_loop(tmp_path, "high", frequency, band_loop(frequency))
+    current_run = tmp_path / "high_current.txt"
+    if damage == "missing":
+        current_run.unlink()
+    elif damage == "garbled":
+        current_run.write_text("frequency probe_current probe_current\n1e1 1.0 0.0\n1e2 1.0\n")
+    else:
+        write_complex(current_run, "frequency", frequency * 1.1,
+                      {"probe_current": np.full(len(frequency), 1 - 1e-12, dtype=complex)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["loop", "high"]) == 1
+
+
+def test_loop_post_fails_without_a_loop_or_a_crossing(tmp_path, monkeypatch):
+    frequency = np.logspace(1, 6, 51)
+    write_loop(tmp_path, "flat", frequency, 0.5 / (1 + 1j * frequency / 1e3))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["loop"]) == 1
+    assert measure.main(["loop", "flat"]) == 1
 
 
 # ------------------------------------------------------------------
@@ -223,18 +357,51 @@ def test_settle_time_refuses_an_unsettled_level():
         measure.settle_time(time, np.sin(2 * math.pi * 1e6 * time) + 1.5, 0.0, 10e-6)
 
 
+def startup_record(first, second, final=1.0, replica=1.0):
+    """VREG rising to final from zero, again from zero at 30 us, beside a flat replica."""
+    time = np.linspace(0, 60e-6, 600001)
+    level = final * np.where(time < 30e-6, 1 - np.exp(-time / first),
+                             1 - np.exp(-(time - 30e-6) / second))
+    return time, level, np.full_like(time, replica)
+
+
 @pytest.mark.parametrize("slow_first", [True, False])
 def test_settle_post_takes_the_longer_settling(tmp_path, monkeypatch, capsys, slow_first):
     fast, slow = 0.5e-6, 2e-6
     first, second = (slow, fast) if slow_first else (fast, slow)
-    time = np.linspace(0, 60e-6, 600001)
-    level = np.where(time < 30e-6, 1.0 * (1 - np.exp(-time / first)),
-                     1.0 * (1 - np.exp(-(time - 30e-6) / second)))
-    write_table(tmp_path / "startup.txt", ["time", "vreg"], [time, level])
+    write_table(tmp_path / "startup.txt", ["time", "vreg", "replica"], startup_record(first, second))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["settle", "0:29e-6", "30e-6:end"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["settle_us"]) == pytest.approx(slow * math.log(100) * 1e6, rel=0.01)
+    printed = printed_figures(capsys)
+    assert printed["settle_us"] == pytest.approx(slow * math.log(100) * 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("final, replica", [(1.25, 1.238), (1.238, 1.25)])
+def test_settle_post_reports_the_error_to_the_replica(tmp_path, monkeypatch, capsys, final, replica):
+    write_table(tmp_path / "startup.txt", ["time", "vreg", "replica"],
+                startup_record(1e-6, 1e-6, final, replica))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["settle", "0:29e-6", "30e-6:end"]) == 0
+    printed = printed_figures(capsys)
+    assert printed["vreg_final_v"] == pytest.approx(final, abs=1e-5)
+    assert printed["replica_v"] == pytest.approx(replica, abs=1e-6)
+    assert printed["vreg_error_mv"] == pytest.approx((final - replica) * 1e3, abs=0.02)
+
+
+@pytest.mark.parametrize("damage", ["no_replica", "garbled", "missing", "no_window"])
+def test_settle_post_fails_on_a_bad_record(tmp_path, monkeypatch, damage):
+    path = tmp_path / "startup.txt"
+    time, level, replica = startup_record(1e-6, 1e-6)
+    arguments = ["settle", "0:29e-6", "30e-6:end"]
+    if damage == "no_replica":
+        write_table(path, ["time", "vreg"], [time, level])
+    elif damage == "garbled":
+        path.write_text("time vreg replica\n0 0 1.2\n1e-9 0.1\n")
+    elif damage == "no_window":
+        write_table(path, ["time", "vreg", "replica"], [time, level, replica])
+        arguments = ["settle"]
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(arguments) == 1
 
 
 # ------------------------------------------------------------------
@@ -322,3 +489,28 @@ def test_injector_post_refuses_a_sweep_without_code_zero(tmp_path, monkeypatch):
     write_table(path, ["codes", "currents", "levels"], [np.arange(1, 16.0), np.arange(1, 16) * 1e-6, np.full(15, 0.55)])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["injector", "1e-6"]) == 1
+
+
+def test_unstable_loop_gets_a_negative_margin():
+    frequency = np.logspace(1, 8, 701)
+    s = 1j * frequency
+    gain = 1000 / ((1 + s / 1e3) * (1 + s / 3e4) ** 2)
+    fine = np.logspace(4, 7, 300001)
+    magnitude = 1000 / np.abs((1 + 1j * fine / 1e3) * (1 + 1j * fine / 3e4) ** 2)
+    crossover = fine[np.argmin(np.abs(magnitude - 1))]
+    expected = 180 - math.degrees(math.atan(crossover / 1e3) + 2 * math.atan(crossover / 3e4))
+    assert expected < -40
+    assert measure.encirclements(frequency, gain) == 1
+    margin, found = measure.phase_margin(frequency, gain)
+    assert found == pytest.approx(crossover, rel=0.01)
+    assert margin == pytest.approx(expected, abs=0.5)
+
+
+def test_stable_loops_do_not_encircle():
+    frequency = np.logspace(1, 9, 801)
+    s = 1j * frequency
+    assert measure.encirclements(frequency, 1000 / ((1 + s / 1e3) * (1 + s / 1e6))) == 0
+    assert measure.encirclements(frequency, band_loop(frequency)) == 0
+    # passes -180 degrees only where the gain is under one
+    assert measure.encirclements(frequency, 0.5 / (1 + s / 1e3) ** 3) == 0
+    assert measure.encirclements(np.logspace(4, 8, 201), dip_loop(np.logspace(4, 8, 201))) == 0

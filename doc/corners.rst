@@ -1,0 +1,364 @@
+..
+   ------------------------------------------------------------------
+   corners.rst: corners, crossings, mismatch and extracted results
+   ------------------------------------------------------------------
+
+=======================
+Corners and extraction
+=======================
+
+1. Corners
+==========
+
+The sign-off configuration holds every row at the three corners below. The
+crossings of section 3 are the other combinations of process, supply,
+temperature and passive corner that the specification's ranges allow and
+that stress a row in a way the three corners do not.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62
+     - -20
+     - high
+   * - ff_hot
+     - ff
+     - 1.98
+     - 85
+     - low
+
+tia_core and feedback_bank are drawn by layout/tia_core.tcl and
+layout/feedback_bank.tcl, and every row of signoff/cmut_rx.toml runs on
+their extracted netlists (capacitance only). The other blocks and the wires
+between blocks are schematic, with estimated wire loads in cmut_rx.spice.
+
+2. Extracted against schematic
+==============================
+
+The table below compares the extracted core and bank with their schematics
+at each corner. Each figure comes from ``signoff sim signoff/cmut_rx.toml
+BENCH --corner CORNER``, run with and without ``--schematic`` on the same
+revision. Zt and the gain step are at 2.6 MHz, the noise is integrated over
+1.3 to 3.9 MHz, and the phase margin is the worse of the two gains (low
+gain in every case).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - View
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Zt, high gain (dBOhm)
+     - schematic
+     - 103.10
+     - 103.69
+     - 102.32
+   * -
+     - extracted
+     - 103.01
+     - 103.60
+     - 102.23
+   * - Gain step (dB)
+     - schematic
+     - 20.25
+     - 20.12
+     - 20.33
+   * -
+     - extracted
+     - 20.14
+     - 20.02
+     - 20.23
+   * - Flatness, high gain (dB)
+     - schematic
+     - 1.15
+     - 1.28
+     - 1.06
+   * -
+     - extracted
+     - 1.31
+     - 1.44
+     - 1.22
+   * - Input noise (nArms)
+     - schematic
+     - 0.873
+     - 0.762
+     - 1.016
+   * -
+     - extracted
+     - 0.872
+     - 0.761
+     - 1.015
+   * - TIA phase margin (deg)
+     - schematic
+     - 64.5
+     - 64.3
+     - 65.7
+   * -
+     - extracted
+     - 66.0
+     - 65.8
+     - 66.8
+
+The extraction adds the wiring capacitances below to the devices' own. The
+core's figures are Magic's lumped couplings between the labelled nets. The
+bank's figures come from a two-port AC run of the extracted bank at 2.6 MHz,
+devices included, in the high-gain setting at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitance
+     - tia_core wiring (fF)
+     - feedback_bank (fF)
+   * - IN to OUT, part of C_F
+     - 16.95
+     - 4.88
+   * - IN to VSS
+     - 9.57
+     - 22.1
+   * - IN to VREG
+     - 21.47
+     -
+   * - IN to VNW
+     - 3.39
+     -
+   * - OUT to VSS
+     - 14.49
+     - 29.0
+
+C_F thus gains about 22 fF of wiring and IN about 80 fF beside the
+element's 5 pF. The step moved by 0.1 dB toward 20 dB, so the bank's ratio
+of 10.94 was kept. The core draws 887 um2 and the bank 722 um2.
+
+3. Crossings
+============
+
+``make crossings`` runs crossings/cmut_rx_crossings.toml, which holds the
+specification's limits and the project's rows at the five crossings below,
+with tia_core and feedback_bank extracted. The injector runs there without
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - ss_low_cold
+     - ss
+     - 1.62
+     - -20
+     - low
+   * - ff_low_hot
+     - ff
+     - 1.62
+     - 85
+     - high
+   * - ff_low_hot_rlow
+     - ff
+     - 1.62
+     - 85
+     - low
+   * - ff_high_cold
+     - ff
+     - 1.98
+     - -20
+     - high
+   * - ss_low_hot
+     - ss
+     - 1.62
+     - 85
+     - high
+
+The run on this revision took 5 minutes on 8 cores and gave the figures
+below. It ends SIGNOFF FAIL on one row, selftest_upper at ss_low_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_low_cold
+     - ff_low_hot
+     - ff_low_hot_rlow
+     - ff_high_cold
+     - ss_low_hot
+   * - Zt, high gain (dBOhm)
+     - at least 100
+     - 101.5
+     - 104.2
+     - 102.2
+     - 104.1
+     - 103.9
+   * - Flatness (dB)
+     - at most 3
+     - 0.90
+     - 1.98
+     - 1.28
+     - 1.61
+     - 1.64
+   * - Input noise (nArms)
+     - at most 1.2
+     - 0.805
+     - 0.972
+     - 1.014
+     - 0.751
+     - 0.984
+   * - Gain step (dB)
+     - 19 to 21
+     - 20.35
+     - 19.68
+     - 20.17
+     - 19.95
+     - 19.89
+   * - THD, low gain (dB)
+     - at most -40
+     - -72.9
+     - -49.7
+     - -58.8
+     - -61.1
+     - -59.1
+   * - Injector error, no mismatch (%)
+     - at most 10
+     - 1.55
+     - 0.76
+     - 0.76
+     - 0.07
+     - 0.76
+   * - VDD to OUT (dB)
+     - at most -30
+     - -35.3
+     - -40.2
+     - -42.1
+     - -41.9
+     - -38.5
+   * - VREG impedance (Ohm)
+     - at most 130
+     - 55
+     - 73
+     - 73
+     - 47
+     - 76
+   * - TIA phase margin (deg)
+     - at least 45
+     - 64.8
+     - 68.2
+     - 67.1
+     - 67.4
+     - 66.2
+   * - Regulator phase margin (deg)
+     - at least 45
+     - 51.7
+     - 51.7
+     - 51.3
+     - 48.1
+     - 54.1
+   * - Settling (us)
+     - at most 20
+     - 5.15
+     - 3.31
+     - 2.91
+     - 2.89
+     - 3.65
+   * - Strobe order (ns)
+     - at least 10
+     - 31.7
+     - 35.5
+     - 25.6
+     - 45.9
+     - 36.4
+   * - Self-test pass
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Self-test window fail reported
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Upper step fails for CODE_HIGH = 2
+     - 1
+     - 0
+     - 1
+     - 1
+     - 1
+     - 1
+
+THD at ff_low_hot, the crossing that missed on the first channel, is now
+-49.7 dB with 0.14 V of nfet and 0.12 V of pfet headroom. At ss_low_cold
+the resistors are low and the transimpedance is the least of all corners,
+so the CODE_HIGH = 2 step stays under VTH_B and the sequencer reports a
+pass (status word 253). VTH_B can't come down while the comparator's
+offset spreads the good parts' decisions by about 40 mV each way, so this
+case stays open in signoff/pending.
+
+4. Mismatch
+===========
+
+``make mismatch`` runs the self-test with 10 fixed-seed mismatch samples at
+each corner and the ac and supply benches with 20 samples at tt, with the
+core and bank extracted. The run on this revision took 8 minutes on 8
+cores and gave the results below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Samples
+     - Result
+   * - selftest
+     - tt
+     - 10
+     - pass in 10 of 10
+   * - selftest
+     - ss_cold
+     - 10
+     - pass in 10 of 10
+   * - selftest
+     - ff_hot
+     - 10
+     - pass in 9 of 10; sample 9 fails the (high gain, VTH_A) step, status
+       word 61
+   * - ac
+     - tt
+     - 20
+     - Zt 102.98 to 103.04 dBOhm, gain step 19.94 to 20.29 dB, flatness
+       1.30 to 1.32 dB
+   * - supply
+     - tt
+     - 20
+     - 0.228 to 0.275 mA (sigma 13.6 uA)
+
+The failing self-test sample is a good part. Its high-gain step at ff_hot
+lies near 140 mV and the comparator's offset moved the decision past
+VTH_A, 102 mV below VTREF. The comparator's offset, about 20 mV sigma,
+sets both this failure and the guard band of the self-test (design notes,
+4), and it is listed in signoff/pending.
+
+The decision_margin row of signoff/cmut_rx.toml runs 20 samples at each of
+the three corners in CI. The least margins are 26.7 mV at tt, 16.0 mV at
+ss_cold and 8.1 mV at ff_hot (sample 5), against a bound of 8 mV. The
+ff_hot margin is met by 0.1 mV, and a netlist change draws new samples, so
+that row can fail again without a design change to the self-test path.

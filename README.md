@@ -71,36 +71,61 @@ chip's power-good signal, and holds reset while either is low.
 
 ## 3. Results
 
-Every figure below comes from the schematic (no block is drawn yet), with
-estimated wire loads and junction areas, in the run
-`signoff run signoff/cmut_rx.toml` that CI made on this revision (`make test`). The injector row is the
-worst of 20 mismatch samples at each corner.
+tia_core and feedback_bank are drawn (layout/tia_core.tcl and
+layout/feedback_bank.tcl) and every row below comes from their extracted
+netlists (capacitance), with the other blocks and the wires between blocks
+on the schematic, in the run `signoff run signoff/cmut_rx.toml` made on
+this revision (`make test` runs it). The injector and decision-margin rows
+are the worst of 20 mismatch samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Transimpedance at 2.6 MHz, high gain (dBOhm) | at least 100 | 102.74 | 103.42 | 101.88 |
-| Flatness, 1.3 to 3.9 MHz (dB) | at most 3 | 1.56 | 1.57 | 1.58 |
-| Gain step at 2.6 MHz (dB) | 19 to 21 | 19.97 | 19.92 | 19.99 |
-| Input-referred noise, 1.3 to 3.9 MHz (nArms) | at most 1.2 (0.9 stretch) | 0.74 | 0.66 | 0.85 |
-| THD at low gain, 30 uApp (dB) | at most -40 | -54.7 | -54.3 | -50.9 |
-| Injected current error (%) | at most 10 | 4.0 | 5.4 | 3.3 |
-| Supply current, high gain, test off (mA) | at most 0.55 (0.22 stretch) | 0.325 | | |
-| Whole channel in transient, Zt (dBOhm) | at least 100 | 102.74 | | |
+| Transimpedance at 2.6 MHz, high gain (dBOhm) | at least 100 | 103.01 | 103.60 | 102.23 |
+| Flatness, 1.3 to 3.9 MHz (dB) | at most 3 | 1.31 | 1.44 | 1.22 |
+| Gain step at 2.6 MHz (dB) | 19 to 21 | 20.14 | 20.02 | 20.23 |
+| Input-referred noise, 1.3 to 3.9 MHz (nArms) | at most 1.2 (0.9 stretch) | 0.87 | 0.76 | 1.02 |
+| THD at low gain, 30 uApp (dB) | at most -40 | -65.0 | -69.2 | -61.4 |
+| Injected current error (%) | at most 10 | 5.9 | 7.3 | 5.0 |
+| Supply current, high gain, test off (mA) | at most 0.55 (0.22 stretch) | 0.251 | | |
+| Whole channel in transient, Zt (dBOhm) | at least 100 | 103.01 | | |
 | Self-test reports pass | 1 | 1 | 1 | 1 |
 | Self-test reports fail for CODE_HIGH = 0 | 1 | 1 | 1 | 1 |
-| TIA phase margin, worst gain (deg) | at least 45 | 70.9 | 69.4 | 72.8 |
-| Regulator phase margin (deg) | at least 45 | 92.3 | 90.0 | 94.6 |
-| Settling from power-up and RX_EN (us) | at most 20 | 6.2 | 3.9 | 2.7 |
+| TIA phase margin, worst gain (deg) | at least 45 | 66.0 | 65.8 | 66.8 |
+| Regulator phase margin, worst loop and crossing (deg) | at least 45 | 50.4 | 52.2 | 49.4 |
+| Settling from power-up and RX_EN (us) | at most 20 | 3.0 | 6.1 | 2.7 |
 | Upper-threshold step fails for CODE_HIGH = 2 (project row) | 1 | 1 | 1 | 1 |
-| VREG impedance, 1.3 to 3.9 MHz (Ohm, project row) | at most 130 | 103 | 87 | 119 |
-| Injector release after the decision (ns, project row) | at least 10 | 35.5 | 43.5 | 29.9 |
+| VREG impedance, 1.3 to 3.9 MHz (Ohm, project row) | at most 130 | 59 | 53 | 66 |
+| VDD to OUT, 1.3 to 3.9 MHz (dB, project row) | at most -30 | -41.6 | -32.7 | -42.5 |
+| Injector release after the decision (ns, project row) | at least 10 | 35.6 | 43.7 | 30.0 |
+| Least self-test decision margin (mV, project row) | at least 8 | 26.7 | 16.0 | 8.1 |
 
-The supply-current stretch goal of 0.22 mA is missed. The rail damper takes
-about 130 uA, which buys the pfet half of the core's transconductance in the
-signal band and brings the noise under its 0.9 nArms stretch goal at every
-corner. The model, the sequencer's own bench and reset test, its flow and
-the layouts of tia_core and feedback_bank are not built yet, and their rows
-stand open in signoff/pending.
+The ss_cold and ff_hot decision margins come from `signoff sim
+signoff/cmut_rx.toml decision_margin --samples 20` at those corners on the
+same netlists. Both stretch goals are missed. The rail damper now draws
+about 55 uA, and the core's 160 uA sets both the supply current and the
+noise, so the two goals pull against each other (doc/design_notes.rst,
+2.7). The drawn blocks pass their own sign-off, `signoff/tia_core.toml`
+(open-loop gain A of at least 30) and `signoff/feedback_bank.toml` (the
+bank's resistance ratio), with DRC, LVS and extraction. doc/corners.rst
+compares the extracted and schematic figures and gives the crossings and
+mismatch runs.
+
+The self-test levels are given below. The thresholds are set below VTREF
+(0.45 V at the bench) and the codes count 1.0 uA steps.
+
+| Level | Value |
+|---|---|
+| VTH_A | VTREF - 102 mV |
+| VTH_B | VTREF - 235 mV |
+| CODE_HIGH (high gain) | 1 |
+| CODE_LOW (low gain) | 12 |
+
+The comparator's offset, about 20 mV sigma, limits the guard band. A part
+fails for certain only when its high-gain transimpedance is below about
+95 dBOhm or its gain step lies outside about 15 to 30 dB
+(doc/design_notes.rst, 4). The model, the sequencer's own bench and reset
+test and its flow are not built yet, and their rows stand open in
+signoff/pending with the rest of what is not met.
 
 ## 4. Use
 
@@ -114,12 +139,18 @@ make sim
 make test
 ```
 
-The project needs ngspice with XSPICE and `vlnggen`, Verilator, Python 3 with
+The project needs ngspice with XSPICE and `vlnggen`, Verilator, Magic, netgen,
+KLayout, Python 3 with
 NumPy and pytest (installed by `make deps` when missing), the SKY130 PDK in
 `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of
 the specification. A run ends with one line, and only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in signoff/pending, which `make test` prints.
+
+Two longer runs stay outside CI. `make crossings` runs the channel at the
+five crossings of doc/corners.rst, and `make mismatch` runs the self-test
+with mismatch at every corner and the ac and supply benches with 20
+samples at tt.
 
 ## 5. Repository
 
@@ -128,6 +159,8 @@ failed is listed in signoff/pending, which `make test` prints.
 | circuits/ | Hand-written SPICE subcircuits, one block a file |
 | benches/ | ngspice decks and the measurement script for their waveforms |
 | rtl/ | Sequencer and its co-simulation top |
-| signoff/ | Sign-off configuration, the copy of the locked limits and the pending list |
-| doc/ | Design review and design notes |
-| tests/ | Tests of the project's own measurements |
+| layout/ | Magic Tcl scripts that draw tia_core and feedback_bank |
+| signoff/ | Sign-off configurations, the copy of the locked limits and the pending list |
+| crossings/ | Configuration of the crossings run outside CI (`make crossings`) |
+| doc/ | Design review, design notes, corners and extraction |
+| tests/ | Tests of the project's own measurements, and planted faults in tests/faults/ |
