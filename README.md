@@ -99,9 +99,9 @@ are the worst of 20 mismatch samples at each corner.
 | Injector release after the decision (ns, project row) | at least 10 | 35.6 | 43.7 | 30.0 |
 | Least self-test decision margin (mV, project row) | at least 8 | 26.7 | 16.0 | 8.1 |
 
-The ss_cold and ff_hot decision margins come from `signoff sim
-signoff/cmut_rx.toml decision_margin --samples 20` at those corners on the
-same netlists. Both stretch goals are missed. The rail damper now draws
+The ff_hot decision margin is met by 0.1 mV (sample 5), so a netlist
+change that draws new samples can move it under its bound. Both stretch
+goals are missed. The rail damper now draws
 about 55 uA, and the core's 160 uA sets both the supply current and the
 noise, so the two goals pull against each other (doc/design_notes.rst,
 2.7). The drawn blocks pass their own sign-off, `signoff/tia_core.toml`
