@@ -160,7 +160,7 @@ XRG8   SI7     SI8     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
 XRG9   SI8     SI9     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
 XRG10  SI9     SHUNT_B VSS  sky130_fd_pr__res_high_po W=0.35 L=200
 XSHB   SHUNT_G BYPASS  SHUNT_B VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSBIAS SHUNT_B SHUNT_B VREG VREG sky130_fd_pr__pfet_01v8_lvt W=6  L=0.35 ad=0.87 as=0.87 pd=6.58  ps=6.58   $ 2 uA copy, DIBL makes XSH carry about 29 uA at tt
+XSBIAS SHUNT_B SHUNT_B VREG VREG sky130_fd_pr__pfet_01v8_lvt W=6  L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 2 uA copy, DIBL makes XSH carry about 29 uA at tt
 XSSRC1 SHUNT_B IREF    VSS  VSS sky130_fd_pr__nfet_01v8     W=2  L=8    ad=0.58 as=0.58 pd=4.58  ps=4.58   $ two units, 2 uA into the shunt's bias copy
 XSSRC2 SHUNT_B IREF    VSS  VSS sky130_fd_pr__nfet_01v8     W=2  L=8    ad=0.58 as=0.58 pd=4.58  ps=4.58
 XSH    VSS     SHUNT_G VREG VREG sky130_fd_pr__pfet_01v8_lvt W=36 L=0.35 ad=10.4 as=10.4 pd=72.58  ps=72.58   $ gm sets the rail's 60 Ohm, W limited by the damper's 45 degrees at ff_hot

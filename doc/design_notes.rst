@@ -204,6 +204,20 @@ Transient records start at 50 ps, not at zero, so a settling window that
 starts at the origin was refused by the measurement. A window may now start
 up to 1 ns before the first sample.
 
+3.3 Margin of a loop past the critical point
+--------------------------------------------
+
+The regulator's composite loop crosses unity three times, so its margin is
+read at every crossing as the angular distance of the phase from -180
+degrees. That distance alone reads a loop that has already passed -180
+degrees as stable: a scratch loop with a DC gain of 1000 and poles at
+1 kHz and twice at 30 kHz crosses at -234 degrees and read +54 degrees.
+The measurement now also counts the passes of the phase through an odd
+multiple of 180 degrees while the gain is above one, and a loop that
+encircles -1 gets every margin negative. The test loop with a dip first
+carried a pure delay at a gain of 3, which is itself unstable, and now
+carries an all-pass lag instead.
+
 4. Self-test guard band
 =======================
 

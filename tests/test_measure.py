@@ -228,23 +228,16 @@ def test_phase_margin_refuses_a_loop_without_crossover():
         measure.phase_margin(frequency, 1e9 / (1 + 1j * frequency / 1e3))
 
 
-def test_unity_crossings_of_a_loop_with_a_dip():
-    frequency = np.logspace(4, 8, 201)
-    expected = reference_crossings(dip_loop, 1e4, 1e8)
-    found = measure.unity_crossings(frequency, dip_loop(frequency))
+@pytest.mark.parametrize("loop, low, high, points, directions", [
+    (dip_loop, 1e4, 1e8, 201, [True, False]),
+    (band_loop, 1e1, 1e9, 401, [False, True]),
+])
+def test_unity_crossings_of_a_loop_with_two(loop, low, high, points, directions):
+    frequency = np.logspace(math.log10(low), math.log10(high), points)
+    expected = reference_crossings(loop, low, high)
+    found = measure.unity_crossings(frequency, loop(frequency))
     assert len(expected) == 2
-    assert [down for _, _, down in found] == [True, False]
-    for (crossing, margin, _), (reference, reference_margin) in zip(found, expected):
-        assert crossing == pytest.approx(reference, rel=0.01)
-        assert margin == pytest.approx(reference_margin, abs=0.5)
-
-
-def test_unity_crossings_of_a_band_pass_loop():
-    frequency = np.logspace(1, 9, 401)
-    expected = reference_crossings(band_loop, 1e1, 1e9)
-    found = measure.unity_crossings(frequency, band_loop(frequency))
-    assert len(expected) == 2
-    assert [down for _, _, down in found] == [False, True]
+    assert [down for _, _, down in found] == directions
     for (crossing, margin, _), (reference, reference_margin) in zip(found, expected):
         assert crossing == pytest.approx(reference, rel=0.01)
         assert margin == pytest.approx(reference_margin, abs=0.5)
