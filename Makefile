@@ -7,10 +7,13 @@ NGSPICE ?= ngspice
 CONFIG  := signoff/cmut_rx.toml
 BUILD   := build
 
+FLOW_HOME ?= /opt/orfs/flow
+
 RTL     := rtl/sequencer_cosim.v rtl/sequencer.sv
 COSIM   := $(BUILD)/sequencer_cosim.so
 
-.PHONY: all deps cosim layout sim signoff pending unit test mismatch crossings clean
+.PHONY: all deps cosim layout sim signoff pending unit test mismatch crossings model-sweeps flow \
+        datasheet clean
 
 all: cosim
 
@@ -20,9 +23,10 @@ all: cosim
 
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
-	@for tool in $(NGSPICE) verilator magic netgen klayout signoff; do \
+	@for tool in $(NGSPICE) verilator iverilog vvp yosys openroad magic netgen klayout signoff; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "missing OpenROAD flow scripts: FLOW_HOME=$(FLOW_HOME)"; exit 1; }
 
 # ------------------------------------------------------------------
 # Co-simulation library
@@ -108,6 +112,44 @@ mismatch:
 
 crossings: cosim layout
 	signoff run crossings/cmut_rx_crossings.toml
+
+# Transistor and model transimpedance from 100 kHz to 20 MHz at every
+# corner, and a long seeded noise record of the model against .noise.
+model-sweeps: cosim layout
+	rm -rf $(BUILD)/model-sweeps
+	$(PYTHON) model/sweeps.py $(BUILD)/model-sweeps
+
+# The sequencer's flow by hand, for its layout
+flow: deps
+	sh flow/run.sh $(BUILD)/flow
+
+# ------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------
+
+DATASHEET := $(BUILD)/datasheet
+comma     := ,
+
+# The sweeps go past the specified input and a power-down run breaks the
+# supply rows on purpose, so signoff's verdict is printed and not obeyed.
+# plots.py fails on any figure that a run did not leave.
+define datasheet_run
+	signoff sim $(CONFIG) $(2) --out $(DATASHEET)/$(1) > $(DATASHEET)/$(1).log 2>&1; \
+	    echo "$(1): signoff sim exit $$?"; grep "^row" $(DATASHEET)/$(1).log || true
+endef
+
+# Runs behind the datasheet's curves, then the figures in doc/figures.
+datasheet: cosim layout
+	rm -rf $(DATASHEET) && mkdir -p $(DATASHEET)/layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(call datasheet_run,thd,thd --corner tt$(comma)ss_cold$(comma)ff_hot --at amplitude=5u$(comma)10u$(comma)15u$(comma)20u$(comma)25u$(comma)30u -j 4)
+	$(call datasheet_run,power_down,supply --corner tt$(comma)ss_cold$(comma)ff_hot --at rx_off_time=2u -j 3)
+	$(call datasheet_run,selftest,selftest --corner tt)
+	$(PYTHON) model/sweeps.py $(DATASHEET)/sweeps
+	sh flow/run.sh $(DATASHEET)/flow
+	cp $(LAYOUTS) $(DATASHEET)/layout/
+	cp $(DATASHEET)/flow/orfs/results/sky130hd/sequencer/base/6_final.gds $(DATASHEET)/layout/sequencer.gds
+	$(PYTHON) doc/plots.py $(DATASHEET) doc/figures
 
 clean:
 	rm -rf $(BUILD)

@@ -79,5 +79,5 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1n 29u 0 2n
-wrdata selftest.txt v(steer) v(done) v(sdo)
+wrdata selftest.txt v(steer) v(done) v(sdo) v(out) v(decision) v(gain_hi) v(thsel) v(test_en)
 .endc

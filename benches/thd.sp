@@ -1,9 +1,9 @@
 * thd: distortion at low gain, 30 uApp at 2.6 MHz
 
 .include receive.inc
-.param gain_level=0
+.param gain_level=0 amplitude=15u
 
-I_cmut      VCMUT IN     dc 0 sin(0 15u 2.6meg)
+I_cmut      VCMUT IN     dc 0 sin(0 {amplitude} 2.6meg)
 
 * headroom probes
 * The extracted core's devices are renumbered, so V_DSAT is read from a copy

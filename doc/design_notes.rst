@@ -366,3 +366,19 @@ decide a one at tt within the strobe window. The pair's long input devices
 gain ahead of the latch. Both trials were dropped and the comparator keeps
 its sizes. A lower offset needs a preamplifier or an offset-cancelled
 latch, which is left open in signoff/pending.
+
+5. Logic
+========
+
+5.1 START already high at reset release
+---------------------------------------
+
+The sequencer bench around the model showed that a START held high while
+RX_EN was low started a whole sequence as soon as RX_EN returned. The START
+synchroniser's history was cleared to zero by the reset, so the held level
+looked like a rising edge two cycles after release. A host that ties START
+high, or releases RX_EN and raises START together, would then run a
+self-test that it never asked for. The history now resets to ones, so only
+a rising edge after reset starts a sequence, and the bench's case "START
+high at reset release" holds the fix (168 failed checks with the old reset
+value, none with the new).

@@ -92,8 +92,8 @@ tia_core and feedback_bank extracted and the other blocks schematic.
      - Blocks sequencer_reset
      - Asynchronous active-low reset forces the test off and high gain, and
        is released synchronously to STEER.
-     - selftest starts from reset, pass = 1. The Icarus reset test is not
-       built yet and is listed in signoff/pending.
+     - selftest starts from reset, pass = 1. sequencer, unknown_outputs = 0
+       in the Icarus reset test.
    * - 10
      - The injector bench at high gain clips OUT from code 3.
      - Blocks injector_accuracy
@@ -134,8 +134,10 @@ tia_core and feedback_bank extracted and the other blocks schematic.
      - The sequencer ANDs RST_N with POR_N, a power-good input, before its
        reset synchroniser. The self-test benches release POR_N 2 us after
        power-up.
-     - selftest, pass = 1. The Icarus reset test with the power-up ramp is
-       not built yet and is listed in signoff/pending.
+     - selftest, pass = 1. sequencer, unknown_outputs = 0 in the Icarus
+       reset test, which powers up with RX_EN high and POR_N low, and
+       failures = 0 in the bench around the model, which also drops RX_EN
+       in the middle of a sequence.
    * - 15
      - The edge that strobes the comparator also removes the injected
        current, so the decision races the output's recovery.
@@ -189,8 +191,8 @@ doc/corners.rst and the README.
        comparator's offset and the trip reference's tracking (design
        notes, 4). The project row decision_margin holds the least margin
        of the four steps with 20 mismatch samples a corner, and the planted
-       fault fault_circuit (part of R_H shorted at the top level) must fail
-       it. The comparator's offset, about 20 mV sigma, still lets the
+       fault fault_circuit (the injector's bit-0 gates wired to CODE1) must
+       fail it. The comparator's offset, about 20 mV sigma, still lets the
        shorted part pass in some mismatch samples, and that is listed in
        signoff/pending.
      - decision_margin, margin_mv = 26.7 worst of 20 samples (16.0 at

@@ -51,11 +51,13 @@ module sequencer (
     // START synchroniser and edge
     // ------------------------------------------------------------------
 
+    // The history resets high, so a START already high when reset ends is
+    // not taken for a rising edge.
     reg  [2:0] start_sync;
     wire start_rise = start_sync[1] & ~start_sync[2];
 
     always_ff @(posedge steer or negedge reset_n) begin
-        if (!reset_n) start_sync <= 3'b000;
+        if (!reset_n) start_sync <= 3'b111;
         else          start_sync <= {start_sync[1:0], start};
     end
 

@@ -1,0 +1,446 @@
+// ------------------------------------------------------------------
+// sequencer_tb.sv: self-checking sequencer bench on the channel model
+// ------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+module sequencer_tb;
+
+    // ------------------------------------------------------------------
+    // Bench settings
+    // ------------------------------------------------------------------
+
+    localparam real        STEER_PERIOD_NS = 384.615;
+    localparam real        SAMPLE_STEP_NS  = 1.0;
+    localparam real        VTREF_V         = 0.45;
+    localparam real        VTH_A_V         = 0.348;
+    localparam real        VTH_B_V         = 0.215;
+    localparam logic [3:0] CODE_HIGH       = 4'd1;
+    localparam logic [3:0] CODE_LOW        = 4'd12;
+
+    localparam int STEPS          = 4;
+    localparam int STEP_CYCLES    = 12;
+    localparam int WAIT_CYCLES    = 4;
+    localparam int LOW_MIN_ONES   = 7;
+    localparam int HIGH_MAX_ONES  = 1;
+    localparam int RUN_CYCLES     = STEPS * STEP_CYCLES;
+    localparam int WORD_BITS      = 8;
+    localparam int TAIL_CYCLES    = 4;
+    localparam int START_LATENCY  = 6;
+    localparam int CYCLE_LIMIT    = 2000;
+
+    localparam logic [7:0] WORD_PASS = 8'b1_1111_101;
+
+    // ------------------------------------------------------------------
+    // Clocks and bench controls
+    // ------------------------------------------------------------------
+
+    logic       sample_clk  = 1'b0;
+    logic       steer       = 1'b0;
+    logic       rx_en       = 1'b0;
+    logic       por_n       = 1'b0;
+    logic       start       = 1'b0;
+    logic [3:0] code_high   = CODE_HIGH;
+    logic [3:0] code_low    = CODE_LOW;
+    logic       force_on    = 1'b0;
+    logic       force_value = 1'b0;
+    logic       gain_stuck  = 1'b0;
+
+    real i_in  = 0.0;
+    real vtref = VTREF_V;
+    real vth_a = VTH_A_V;
+    real vth_b = VTH_B_V;
+
+    always #(SAMPLE_STEP_NS / 2.0) sample_clk = ~sample_clk;
+    always #(STEER_PERIOD_NS / 2.0) steer = ~steer;
+
+    // ------------------------------------------------------------------
+    // Sequencer and channel model
+    // ------------------------------------------------------------------
+
+    wire       gain_hi;
+    wire       test_en;
+    wire [3:0] code;
+    wire       thsel;
+    wire       sdo;
+    wire       done;
+    wire       model_decision;
+    real       out;
+
+    // The forced patterns enter through this multiplexer only, never inside
+    // the sequencer or the model.
+    wire decision = force_on ? force_value : model_decision;
+
+    sequencer dut (
+        .steer     (steer),
+        .rst_n     (rx_en),
+        .por_n     (por_n),
+        .start     (start),
+        .decision  (decision),
+        .code_high (code_high),
+        .code_low  (code_low),
+        .gain_hi   (gain_hi),
+        .test_en   (test_en),
+        .code      (code),
+        .thsel     (thsel),
+        .sdo       (sdo),
+        .done      (done)
+    );
+
+    cmut_rx_model #(.STEP_S(SAMPLE_STEP_NS * 1.0e-9)) channel (
+        .sample_clk (sample_clk),
+        .i_in       (i_in),
+        .rx_en      (rx_en),
+        .gain_hi    (gain_hi | gain_stuck),
+        .test_en    (test_en),
+        .steer      (steer),
+        .thsel      (thsel),
+        .code       (code),
+        .vtref      (vtref),
+        .vth_a      (vth_a),
+        .vth_b      (vth_b),
+        .out        (out),
+        .decision   (model_decision)
+    );
+
+    // ------------------------------------------------------------------
+    // Failure count and watchdog
+    // ------------------------------------------------------------------
+
+    int    failures = 0;
+    int    cycles   = 0;
+    string case_name = "power-up";
+
+    function automatic void fail(input string message);
+        failures++;
+        $display("FAIL %s: %s", case_name, message);
+    endfunction
+
+    function automatic void check_bit(input string name, input int cycle, input logic got, input logic want);
+        if (got !== want)
+            fail($sformatf("cycle %0d %s is %b, expected %b", cycle, name, got, want));
+    endfunction
+
+    task automatic finish_run();
+        $display("failures = %0d", failures);
+        $finish;
+    endtask
+
+    always @(posedge steer) begin
+        cycles++;
+        if (cycles > CYCLE_LIMIT) begin
+            fail($sformatf("bench did not reach its end within %0d STEER cycles", CYCLE_LIMIT));
+            finish_run();
+        end
+    end
+
+    // ------------------------------------------------------------------
+    // Output checks
+    // ------------------------------------------------------------------
+
+    function automatic void check_idle(input int cycle);
+        check_bit("GAIN_HI", cycle, gain_hi, 1'b1);
+        check_bit("TEST_EN", cycle, test_en, 1'b0);
+        check_bit("THSEL",   cycle, thsel,   1'b0);
+        if (code !== 4'd0)
+            fail($sformatf("cycle %0d CODE is %0d, expected 0", cycle, code));
+    endfunction
+
+    function automatic void check_reset(input string when);
+        if ({gain_hi, test_en, code, thsel, sdo, done} !== 9'b1_0_0000_0_0_0)
+            fail($sformatf("%s outputs not at reset values: GAIN_HI %b TEST_EN %b CODE %b THSEL %b SDO %b DONE %b",
+                           when, gain_hi, test_en, code, thsel, sdo, done));
+    endfunction
+
+    // (high, VTH_A), (high, VTH_B), (low, VTH_A), (low, VTH_B)
+    function automatic void check_step(input int cycle, input int step);
+        logic [3:0] want_code = step < 2 ? code_high : code_low;
+        check_bit("TEST_EN", cycle, test_en, 1'b1);
+        check_bit("GAIN_HI", cycle, gain_hi, step < 2);
+        check_bit("THSEL",   cycle, thsel,   step % 2 == 1);
+        if (code !== want_code)
+            fail($sformatf("cycle %0d CODE is %0d, expected %0d", cycle, code, want_code));
+    endfunction
+
+    // ------------------------------------------------------------------
+    // Forced decision patterns
+    // ------------------------------------------------------------------
+
+    // One step: the four wait cycles in the low bits, then the eight
+    // counted cycles, cycle 4 first.
+    function automatic logic [STEP_CYCLES-1:0] step_pattern(input logic [3:0] waits, input logic [7:0] counted);
+        return {counted, waits};
+    endfunction
+
+    function automatic logic [RUN_CYCLES-1:0] alternating();
+        logic [RUN_CYCLES-1:0] pattern;
+        for (int g = 0; g < RUN_CYCLES; g++)
+            pattern[g] = (g % 2 == 0);
+        return pattern;
+    endfunction
+
+    // ------------------------------------------------------------------
+    // Reference word
+    // ------------------------------------------------------------------
+
+    function automatic logic [7:0] reference_word(input int ones [STEPS]);
+        logic [3:0] pass;
+        for (int s = 0; s < STEPS; s++)
+            pass[3 - s] = (s % 2 == 1) ? (ones[s] <= HIGH_MAX_ONES) : (ones[s] >= LOW_MIN_ONES);
+        return {&pass, pass, 3'b101};
+    endfunction
+
+    function automatic real threshold_gap(input int step);
+        return VTREF_V - ((step % 2 == 1) ? VTH_B_V : VTH_A_V);
+    endfunction
+
+    // ------------------------------------------------------------------
+    // One sequence
+    // ------------------------------------------------------------------
+
+    real rest_v;
+    real step_v [STEPS];
+
+    // Raises START, follows the whole sequence cycle by cycle and compares
+    // the serial word with the bench's own reference. With reset_at set, RX_EN
+    // drops in that cycle and the task ends after the reset checks.
+    task automatic run_sequence(input logic [7:0]            intended,
+                                input bit                    forced = 1'b0,
+                                input logic [RUN_CYCLES-1:0] pattern = '0,
+                                input bit                    hold_start = 1'b0,
+                                input int                    reset_at = -1);
+        int         ones [STEPS];
+        real        level_sum [STEPS];
+        logic [7:0] expected;
+        logic [7:0] received;
+        int         latency;
+        int         step;
+        int         position;
+        bit         reference;
+
+        for (int s = 0; s < STEPS; s++) begin
+            ones[s]      = 0;
+            level_sum[s] = 0.0;
+        end
+        expected = 8'h00;
+        received = 8'h00;
+
+        // Ones before the first step must not be counted.
+        force_on    = forced;
+        force_value = 1'b1;
+
+        // start
+        @(negedge steer);
+        start   = 1'b1;
+        latency = 0;
+        do begin
+            @(negedge steer);
+            latency++;
+        end while (test_en !== 1'b1 && latency < START_LATENCY);
+        if (test_en !== 1'b1) begin
+            fail($sformatf("no step within %0d cycles of START", START_LATENCY));
+            start    = 1'b0;
+            force_on = 1'b0;
+            return;
+        end
+
+        for (int g = 0; g < RUN_CYCLES + WORD_BITS + TAIL_CYCLES; g++) begin
+            if (g > 0)
+                @(negedge steer);
+            if (g == 3 && !hold_start)
+                start = 1'b0;
+
+            if (g == reset_at) begin
+                #(STEER_PERIOD_NS / 8.0);
+                rx_en = 1'b0;
+                #1;
+                check_reset($sformatf("cycle %0d, RX_EN low:", g));
+                repeat (3) begin
+                    @(negedge steer);
+                    check_reset("RX_EN held low:");
+                end
+                start    = 1'b0;
+                force_on = 1'b0;
+                #(STEER_PERIOD_NS / 8.0);
+                rx_en = 1'b1;
+                return;
+            end
+
+            if (g < RUN_CYCLES) begin
+                // stepping
+                step     = g / STEP_CYCLES;
+                position = g % STEP_CYCLES;
+                check_step(g, step);
+                if (forced) begin
+                    force_value = pattern[g];
+                    reference   = pattern[g];
+                end else begin
+                    reference = (rest_v - out) > threshold_gap(step);
+                    if (position >= WAIT_CYCLES)
+                        level_sum[step] += rest_v - out;
+                end
+                if (position >= WAIT_CYCLES && reference)
+                    ones[step]++;
+            end else if (g < RUN_CYCLES + WORD_BITS) begin
+                // status frame
+                position = g - RUN_CYCLES;
+                if (position == 0)
+                    expected = reference_word(ones);
+                force_value = 1'b1;
+                check_idle(g);
+                check_bit("DONE", g, done, 1'b1);
+                check_bit($sformatf("SDO bit %0d", 7 - position), g, sdo, expected[7 - position]);
+                received[7 - position] = sdo;
+            end else begin
+                // after the frame
+                check_idle(g);
+                check_bit("DONE", g, done, 1'b0);
+                check_bit("SDO",  g, sdo,  1'b0);
+            end
+        end
+
+        for (int s = 0; s < STEPS; s++)
+            step_v[s] = level_sum[s] / (STEP_CYCLES - WAIT_CYCLES);
+        if (!forced)
+            $display("%s: steps %.1f %.1f %.1f %.1f mV, ones %0d %0d %0d %0d", case_name,
+                     1.0e3 * step_v[0], 1.0e3 * step_v[1], 1.0e3 * step_v[2], 1.0e3 * step_v[3],
+                     ones[0], ones[1], ones[2], ones[3]);
+        $display("%s: word %b, reference %b", case_name, received, expected);
+
+        if (received !== expected)
+            fail($sformatf("status word %b, reference %b", received, expected));
+        if (received[2:0] !== 3'b101)
+            fail($sformatf("frame bits %b, expected 101", received[2:0]));
+        if (expected !== intended)
+            fail($sformatf("reference word %b differs from the case's word %b", expected, intended));
+
+        force_on = 1'b0;
+        start    = 1'b0;
+    endtask
+
+    // ------------------------------------------------------------------
+    // Cases
+    // ------------------------------------------------------------------
+
+    real unit_low_v;
+    real upper_low_v;
+
+    initial begin
+        // power-up with RX_EN already high
+        rx_en = 1'b1;
+        por_n = 1'b0;
+        repeat (3) @(negedge steer);
+        check_reset("POR_N low:");
+        #(STEER_PERIOD_NS / 8.0);
+        por_n = 1'b1;
+        repeat (4) @(negedge steer);
+        check_reset("after POR_N release:");
+        rest_v = out;
+
+        // nominal codes
+        case_name = "nominal";
+        run_sequence(WORD_PASS);
+        unit_low_v = step_v[2] / CODE_LOW;
+
+        // codes below the window
+        case_name = "CODE_HIGH 0";
+        code_high = 4'd0;
+        run_sequence(8'b0_0111_101);
+        code_high = CODE_HIGH;
+
+        case_name = "CODE_LOW 2";
+        code_low = 4'd2;
+        run_sequence(8'b0_1101_101);
+        code_low = CODE_LOW;
+
+        // codes above the window
+        case_name = "CODE_HIGH 3";
+        code_high = 4'd3;
+        run_sequence(8'b0_1011_101);
+        code_high = CODE_HIGH;
+
+        // The model's low-gain transimpedance may leave even code 15 under
+        // VTH_B, so the expected word follows the measured step per unit code.
+        case_name   = "CODE_LOW 15";
+        code_low    = 4'd15;
+        upper_low_v = 15.0 * unit_low_v;
+        $display("%s: %.1f mV expected from the nominal low-gain step", case_name, 1.0e3 * upper_low_v);
+        run_sequence(upper_low_v > threshold_gap(3) ? 8'b0_1110_101 : WORD_PASS);
+        code_low = CODE_LOW;
+
+        // A gain select stuck high lifts the low-gain step far above VTH_B.
+        case_name  = "GAIN_HI stuck high";
+        gain_stuck = 1'b1;
+        run_sequence(8'b0_1110_101);
+        gain_stuck = 1'b0;
+
+        // forced decisions
+        case_name = "alternating";
+        run_sequence(8'b0_0000_101, 1'b1, alternating());
+
+        // 7 and 1 ones pass, 6 and 2 fail, wait-cycle ones ignored
+        case_name = "bounds 7 1 6 2";
+        run_sequence(8'b0_1100_101, 1'b1,
+                     {step_pattern(4'h0, 8'h81), step_pattern(4'hF, 8'h3F),
+                      step_pattern(4'hF, 8'h80), step_pattern(4'h0, 8'h7F)});
+
+        case_name = "bounds 6 2 7 1";
+        run_sequence(8'b0_0011_101, 1'b1,
+                     {step_pattern(4'hF, 8'h01), step_pattern(4'hF, 8'hFE),
+                      step_pattern(4'h0, 8'h42), step_pattern(4'hF, 8'hFC)});
+
+        // START held high
+        case_name = "START held";
+        run_sequence(WORD_PASS, 1'b0, '0, 1'b1);
+        for (int g = 0; g < 2 * STEP_CYCLES; g++) begin
+            @(negedge steer);
+            if (test_en !== 1'b0 || done !== 1'b0)
+                fail($sformatf("cycle %0d after the frame a sequence ran with START held high", g));
+        end
+
+        case_name = "START new edge";
+        start = 1'b0;
+        repeat (3) @(negedge steer);
+        run_sequence(WORD_PASS);
+
+        // RX_EN low while stepping, then a whole sequence
+        case_name = "reset while stepping";
+        run_sequence(WORD_PASS, 1'b0, '0, 1'b0, STEP_CYCLES + 7);
+        repeat (4) @(negedge steer);
+        check_reset("after RX_EN release:");
+        case_name = "after reset while stepping";
+        run_sequence(WORD_PASS);
+
+        // RX_EN low while the word is shifted out
+        case_name = "reset while shifting";
+        run_sequence(WORD_PASS, 1'b0, '0, 1'b0, RUN_CYCLES + 3);
+        repeat (4) @(negedge steer);
+        check_reset("after RX_EN release:");
+        case_name = "after reset while shifting";
+        run_sequence(WORD_PASS);
+
+        // START already high when RX_EN returns
+        case_name = "START high at reset release";
+        @(negedge steer);
+        start = 1'b1;
+        #(STEER_PERIOD_NS / 8.0);
+        rx_en = 1'b0;
+        repeat (3) @(negedge steer);
+        rx_en = 1'b1;
+        for (int g = 0; g < 2 * STEP_CYCLES; g++) begin
+            @(negedge steer);
+            if (test_en !== 1'b0 || done !== 1'b0)
+                fail($sformatf("cycle %0d after RX_EN returned a sequence ran with START already high", g));
+        end
+        start = 1'b0;
+        repeat (3) @(negedge steer);
+        case_name = "after START high at reset release";
+        run_sequence(WORD_PASS);
+
+        finish_run();
+    end
+
+endmodule
+
+`default_nettype wire

@@ -98,6 +98,13 @@ are the worst of 20 mismatch samples at each corner.
 | VDD to OUT, 1.3 to 3.9 MHz (dB, project row) | at most -30 | -41.6 | -32.7 | -42.5 |
 | Injector release after the decision (ns, project row) | at least 10 | 35.6 | 43.7 | 30.0 |
 | Least self-test decision margin (mV, project row) | at least 8 | 26.7 | 16.0 | 8.1 |
+| Model against transistors, Zt at 2.6 MHz (dB) | at most 0.5 | 0.0014 | 0.0013 | 0.0015 |
+| Model's own gain step at 2.6 MHz (dB, project row) | 19 to 21 | 20.14 | 20.02 | 20.23 |
+| Failed checks of the sequencer bench around the model | 0 | 0 | | |
+| Sequencer outputs unknown after reset in Icarus | 0 | 0 | | |
+| Routing violations of the sequencer | 0 | 0 | | |
+| Worst setup slack, slow and fast corners, 5% derate (ns) | at least 0 | 19.40 | | |
+| Worst hold slack, slow and fast corners, 5% derate (ns) | at least 0 | 0.113 | | |
 
 The ff_hot decision margin is met by 0.1 mV (sample 5), so a netlist
 change that draws new samples can move it under its bound. Both stretch
@@ -109,6 +116,16 @@ noise, so the two goals pull against each other (doc/design_notes.rst,
 bank's resistance ratio), with DRC, LVS and extraction. doc/corners.rst
 compares the extracted and schematic figures and gives the crossings and
 mismatch runs.
+
+Each sign-off run also plants the faults below in a copy of the project
+and requires the named row to fail. The patches are in tests/faults/.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| fault_circuit | Injector bit-0 gates wired to CODE1 | decision_margin |
+| fault_circuit_model | Low-gain leg with one unit where five in parallel belong, schematic and layout | model_gain_step, the model's own step |
+| fault_layout | One R_H unit left out of the drawn string | bank_ratio (signoff/feedback_bank.toml) |
+| fault_logic | Decision count starts a cycle late, 7 of 8 decisions counted | sequencer_bench |
 
 The self-test levels are given below. The thresholds are set below VTREF
 (0.45 V at the bench) and the codes count 1.0 uA steps.
@@ -123,9 +140,16 @@ The self-test levels are given below. The thresholds are set below VTREF
 The comparator's offset, about 20 mV sigma, limits the guard band. A part
 fails for certain only when its high-gain transimpedance is below about
 95 dBOhm or its gain step lies outside about 15 to 30 dB
-(doc/design_notes.rst, 4). The model, the sequencer's own bench and reset
-test and its flow are not built yet, and their rows stand open in
-signoff/pending with the rest of what is not met.
+(doc/design_notes.rst, 4). These and the two stretch goals stand open in
+signoff/pending.
+
+The logic rows have no process corner. The sequencer bench and the reset
+test are logic simulations, and the flow times the sequencer at its own
+slow and fast Liberty corners. The model rows come from the model bench,
+which fits the real-number model at each corner to ac and noise runs of
+the extracted channel and simulates it in Verilator. The datasheet,
+doc/datasheet.md, gives the figures as minimum, typical and maximum, with
+the main curves and layouts.
 
 ## 4. Use
 
@@ -139,18 +163,22 @@ make sim
 make test
 ```
 
-The project needs ngspice with XSPICE and `vlnggen`, Verilator, Magic, netgen,
-KLayout, Python 3 with
-NumPy and pytest (installed by `make deps` when missing), the SKY130 PDK in
-`$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of
-the specification. A run ends with one line, and only a last line of
+The project needs ngspice with XSPICE and `vlnggen`, Verilator, Icarus
+Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`,
+Magic, netgen, KLayout, Python 3 with NumPy and pytest (installed by
+`make deps` when missing), the SKY130 PDK in `$PDK_ROOT`, and `signoff`,
+the sign-off command that judges every row of the specification. A run ends with one line, and only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in signoff/pending, which `make test` prints.
 
-Two longer runs stay outside CI. `make crossings` runs the channel at the
+Longer runs stay outside CI. `make crossings` runs the channel at the
 five crossings of doc/corners.rst, and `make mismatch` runs the self-test
 with mismatch at every corner and the ac and supply benches with 20
-samples at tt.
+samples at tt. `make model-sweeps` compares the model with the transistors
+from 100 kHz to 20 MHz at every corner and integrates a long seeded noise
+record of the model. `make datasheet` makes the runs behind the
+datasheet's curves and draws doc/figures (it installs matplotlib when
+missing).
 
 ## 5. Repository
 
@@ -159,8 +187,11 @@ samples at tt.
 | circuits/ | Hand-written SPICE subcircuits, one block a file |
 | benches/ | ngspice decks and the measurement script for their waveforms |
 | rtl/ | Sequencer and its co-simulation top |
+| model/ | Real-number model of the channel, its fit and the model bench |
+| tb/ | Sequencer bench around the model (Verilator) and reset test (Icarus) |
+| flow/ | OpenROAD flow set-up, constraints and report script of the sequencer |
 | layout/ | Magic Tcl scripts that draw tia_core and feedback_bank |
 | signoff/ | Sign-off configurations, the copy of the locked limits and the pending list |
 | crossings/ | Configuration of the crossings run outside CI (`make crossings`) |
-| doc/ | Design review, design notes, corners and extraction |
+| doc/ | Datasheet and its figures, design review, design notes, corners and extraction |
 | tests/ | Tests of the project's own measurements, and planted faults in tests/faults/ |

@@ -1,0 +1,295 @@
+<!--
+  ------------------------------------------------------------------
+  datasheet.md: cmut_rx receive preamplifier datasheet
+  ------------------------------------------------------------------
+-->
+
+# cmut_rx receive preamplifier, SKY130
+
+## 1. Description
+
+cmut_rx amplifies the current of one CMUT element of an ultrasound
+needle-guidance chip and hands the next stage a voltage of at least
+100 dBOhm times that current from 1.3 to 3.9 MHz. A second gain setting,
+20 dB lower, takes the strong echoes near the probe. The amplifier is a CMOS
+inverter with resistive shunt feedback, so both of its transistors add
+transconductance for the same current, and its loop has two poles. The
+inverter runs from a rail that a replica inverter and an OTA hold at the
+level that makes the core draw 160 uA.
+
+A production self-test is built in. A 4-bit current injector steps the
+input by a known current, a StrongARM comparator checks the output step
+against two thresholds, and a sequencer runs both gains against both
+thresholds and reports pass or fail on one serial pin.
+
+## 2. Features
+
+- Transimpedance of 103.0 dBOhm at 2.6 MHz (high gain, tt), 102.2 dBOhm worst corner
+- Gain step of 20.1 dB between the settings, 20.0 to 20.2 dB over corners
+- Input-referred noise of 0.87 nArms from 1.3 to 3.9 MHz (tt), 1.02 nArms worst corner
+- THD of -61 dB or better at 30 uApp, low gain
+- 0.25 mA from 1.8 V in receive, RX_EN power-down
+- Start-up within 6.1 us from power-up or RX_EN at every corner
+- Self-test with a 1.0 uA-a-step injector, two thresholds, four steps and an 8-bit status word
+- Inverter core and feedback bank drawn in Magic and signed off extracted, the sequencer placed and routed on sky130hd
+- Real-number SystemVerilog model of the channel fitted at each corner
+
+## 3. Block diagram
+
+The signal path runs from IN through the inverter core to OUT, with the
+feedback bank between them. The blocks are shown below.
+
+```
+ IREF ─► replica_regulator ── VREG (20 pF, rail damper) ──┬───────────────┐
+ RX_EN ─┘    │ bias for the self-test                      │               │
+             ▼                                             ▼               ▼
+ STEER, CODE ─► test_injector ─► IN ────────────► tia_core ───► OUT ─► next stage
+ TEST_EN          (or DUMP)      ▲   CMUT element            │
+                                 └──── feedback_bank ◄────────┤
+                                         ▲ GAIN_HI            ▼
+ VTH_A, VTH_B, VTREF, THSEL, STEER ────────────────────► comparator ─► DECISION
+                                                                          │
+ RST_N, POR_N, START, CODE_HIGH, CODE_LOW ─► sequencer ◄───────────────────┘
+                                 ─► GAIN_HI, TEST_EN, CODE, THSEL, SDO, DONE
+```
+
+## 4. Ports
+
+The analog channel's ports are listed below. Digital inputs swing from 0 to
+VDD and are driven by standard cells of the sky130_fd_sc_hd library.
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | Supply and ground |
+| IN | analog in | rests at 0.48 to 0.60 V | CMUT element, AC-coupled through its own capacitance |
+| OUT | analog out | rests at 0.48 to 0.60 V | To the next stage, 250 kOhm in parallel with 150 fF |
+| IREF | analog in | 10 uA | Reference current into the block |
+| RX_EN | digital in | | 1 enables the channel, 0 powers it down |
+| GAIN_HI | digital in | | 1 selects high gain |
+| TEST_EN | digital in | | 1 enables the injector, the trip reference and the comparator |
+| CODE3 to CODE0 | digital in | | Injector code, 1.0 uA a step |
+| STEER | digital in | 2.6 MHz | Injects while high, strobes the comparator on its falling edge |
+| THSEL | digital in | | 0 selects VTH_A, 1 selects VTH_B |
+| VTREF | analog in | 0.45 V | Reference of the thresholds |
+| VTH_A | analog in | VTREF - 102 mV | Lower bound of a good step |
+| VTH_B | analog in | VTREF - 235 mV | Upper bound of a good step |
+| DECISION | digital out | | 1 when the output step exceeds VTREF minus the selected threshold |
+
+The sequencer sits beside the channel and drives its control inputs. Its
+ports are listed below.
+
+| Port | Direction | Description |
+|---|---|---|
+| STEER | in | Clock, 2.6 MHz |
+| RST_N | in | Asynchronous reset, active low, from RX_EN |
+| POR_N | in | Power-good of the chip, active low, joined to RST_N |
+| START | in | A rising edge starts a self-test |
+| DECISION | in | From the comparator |
+| CODE_HIGH[3:0], CODE_LOW[3:0] | in | Injector codes for the high and low gain, held during a test |
+| GAIN_HI, TEST_EN, CODE[3:0], THSEL | out | To the channel |
+| SDO | out | Status word, serial, MSB first |
+| DONE | out | High while the status word is shifted out |
+
+## 5. Operating conditions
+
+The channel is specified and signed off under the conditions below.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply voltage VDD | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -20 | 27 | 85 | C |
+| Reference current IREF | | 10 | | uA |
+| CMUT element | | 5 pF in parallel with 1 MOhm | | |
+| Element bias VCMUT (bench side) | | 0.545 | | V |
+| Load on OUT | | 250 kOhm in parallel with 150 fF | | |
+| Input current, low gain | | | 30 | uApp |
+| STEER frequency | | 2.6 | | MHz |
+
+## 6. Electrical characteristics
+
+Each figure below comes from a run on this revision. The view is
+"extracted" where tia_core and feedback_bank are simulated from their
+extracted layouts (capacitance) with the other blocks on their schematics,
+and "model" where it comes from the fitted real-number model. Minimum and
+maximum are taken over the corners tt (1.80 V, 27 C), ss_cold (1.62 V,
+-20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low), and
+over mismatch samples where the run column says so. The runs are
+`signoff run signoff/cmut_rx.toml` (S), `make mismatch` (M) and
+`make datasheet` (D).
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Run, view |
+|---|---|---|---|---|---|---|
+| Transimpedance, high gain | 2.6 MHz | 102.23 | 103.01 | 103.60 | dBOhm | S, extracted |
+| Transimpedance, high gain, mismatch | 2.6 MHz, tt, 20 samples | 102.98 | | 103.04 | dBOhm | M, extracted |
+| Transimpedance, low gain | 2.6 MHz | 82.00 | 82.87 | 83.59 | dBOhm | S (model bench), extracted |
+| Flatness, high gain | 1.3 to 3.9 MHz | 1.22 | 1.31 | 1.44 | dB | S, extracted |
+| Gain step | 2.6 MHz | 20.02 | 20.14 | 20.23 | dB | S, extracted |
+| Gain step, mismatch | 2.6 MHz, tt, 20 samples | 19.94 | | 20.29 | dB | M, extracted |
+| Input-referred noise | 1.3 to 3.9 MHz, high gain, .noise | 0.761 | 0.872 | 1.015 | nArms | S, extracted |
+| Input-referred noise density | white level of the fit, high gain | 0.317 | 0.356 | 0.406 | pA/rtHz | S (model bench), model |
+| THD, low gain | 30 uApp at 2.6 MHz | -69.2 | -65.0 | -61.4 | dB | S, extracted |
+| Supply current, receive | high gain, test off, tt | | 0.251 | | mA | S, extracted |
+| Supply current, receive, mismatch | tt, 20 samples | 0.228 | | 0.275 | mA | M, extracted |
+| Supply current, power-down | RX_EN low, IREF still sourced | 10.00 | 10.00 | 10.57 | uA | D, extracted |
+| Phase margin, TIA loop | worse gain | 65.8 | 66.0 | 66.8 | deg | S, extracted |
+| Phase margin, regulator | worst loop and crossing | 49.4 | 50.4 | 52.2 | deg | S, extracted |
+| Rail impedance at the core | 1.3 to 3.9 MHz | 53 | 59 | 66 | Ohm | S, extracted |
+| VDD to OUT | 1.3 to 3.9 MHz, worse gain | -42.5 | -41.6 | -32.7 | dB | S, extracted |
+| Settling | from power-up and from RX_EN | 2.71 | 3.03 | 6.11 | us | S, extracted |
+| Injected current error | any code, before trim, 20 samples | | 5.9 | 7.3 | % | S, extracted |
+| Self-test decision margin | least of four steps, 20 samples | 8.1 | 26.7 | | mV | S, extracted |
+| Injector release after the decision | after STEER falls | 30.0 | 35.6 | 43.7 | ns | S, extracted |
+| Model against transistors | Zt at 2.6 MHz, high gain | | 0.0014 | 0.0015 | dB | S, model |
+
+The power-down current includes the 10 uA of IREF, which the bench keeps
+sourcing from VDD, so the channel's own leakage is under 0.6 uA. The rows that the specification sets are met at every
+corner, with two exceptions that are goals and not limits. The supply
+current is over the 0.22 mA stretch goal and the noise at ff_hot is over the
+0.9 nArms stretch goal (section 10).
+
+## 7. Operation
+
+### 7.1 Receive
+
+With RX_EN high and TEST_EN low the channel amplifies the element's current,
+and GAIN_HI selects the gain. A current into IN moves OUT down.
+
+### 7.2 Power-down and start-up
+
+RX_EN low turns off the regulator, and VREG falls to within a millivolt of
+VSS, so the core draws no current. After RX_EN rises, or after VDD comes up
+with RX_EN already high, VREG settles within the times of section 6. The
+sequencer must be held in reset until then. It takes RST_N from RX_EN and
+POR_N from the chip's power-good signal, and its outputs take their reset
+values as soon as either is low.
+
+### 7.3 Self-test
+
+A self-test starts on a rising edge of START with STEER running, RX_EN high
+and the channel settled. A START that is already high when reset ends does
+not start one. The sequencer runs the four steps below, each of 12 STEER
+cycles. It waits 4 cycles for the output to settle and counts DECISION in
+the next 8.
+
+| Step | GAIN_HI | CODE | THSEL | Passes with |
+|---|---|---|---|---|
+| 1 | 1 | CODE_HIGH | 0 (VTH_A) | at least 7 ones |
+| 2 | 1 | CODE_HIGH | 1 (VTH_B) | at most 1 one |
+| 3 | 0 | CODE_LOW | 0 (VTH_A) | at least 7 ones |
+| 4 | 0 | CODE_LOW | 1 (VTH_B) | at most 1 one |
+
+While STEER is high the injector steers CODE times 1.0 uA into IN, and OUT
+steps down by that current times the transimpedance. The comparator
+compares the step with VTREF minus the selected threshold on STEER's
+falling edge, and the injector releases its current 30 ns or more later.
+The sequencer reads DECISION on the next rising edge. With CODE_HIGH = 1
+and CODE_LOW = 12 a good part gives steps of about 150 mV at both gains,
+between VTH_A and VTH_B.
+
+After the fourth step DONE rises for 8 cycles and the status word below is
+shifted out on SDO, MSB first, one bit a cycle, changing on STEER's rising
+edge. The first step begins two to three cycles after START rises, and DONE
+falls 22.4 us (58 cycles) after it. A good part reports 11111101.
+
+| Bit | 7 | 6 | 5 | 4 | 3 | 2 to 0 |
+|---|---|---|---|---|---|---|
+| Content | pass | step 1 | step 2 | step 3 | step 4 | frame 101 |
+
+The comparator's offset, about 20 mV sigma, sets how far a part must be off
+to fail for certain. A part fails every time only when its high-gain
+transimpedance is below about 95 dBOhm or its gain step lies outside about
+15 to 30 dB.
+
+## 8. Typical characteristics
+
+The figures of this section and of section 9 are drawn by doc/plots.py from
+the runs of `make datasheet` on this revision.
+
+The transimpedance at both gains, from the extracted channel's ac runs and
+from a tone sweep of the fitted model at each corner (`make datasheet`,
+which runs `model/sweeps.py`), is shown below. The grey band is 1.3 to
+3.9 MHz.
+
+![Transimpedance and gain step against frequency](figures/transimpedance.png)
+
+The input-referred noise density at high gain, from .noise on the extracted
+channel, and the model's fitted density are shown below (`make datasheet`).
+
+![Input-referred noise density](figures/noise.png)
+
+THD at low gain against the input current at 2.6 MHz, from the extracted
+channel's thd bench swept in amplitude (`make datasheet`), is shown below.
+The specified input is 30 uApp.
+
+![THD against input current](figures/thd.png)
+
+A whole self-test at tt on the extracted channel, with the sequencer
+co-simulated in ngspice, is shown below (`make datasheet`).
+
+![Self-test waveform](figures/selftest.png)
+
+## 9. Layout
+
+tia_core and feedback_bank are drawn by Magic Tcl scripts from the kit's
+device generators, with DRC and LVS clean in their own sign-off. The core
+covers 887 um2 and the bank 722 um2. The sequencer is placed and routed by
+the kit's OpenROAD flow on sky130hd, timed at the slow (ss, -40 C, 1.60 V)
+and fast (ff, -40 C, 1.95 V) libraries with a 5% derate, on a die of
+69.5 um by 69.5 um with 2288 um2 of cells (`make datasheet`). It routes with no
+DRC or antenna violation, with a worst setup slack of 19.40 ns and a worst
+hold slack of 0.113 ns (S, the flow bench).
+
+![tia_core layout](figures/layout_tia_core.png)
+
+![feedback_bank layout](figures/layout_feedback_bank.png)
+
+![sequencer layout](figures/layout_sequencer.png)
+
+## 10. Model
+
+model/cmut_rx_model.sv describes the channel as a transimpedance with two
+poles at each gain, an input-referred noise source and the self-test path.
+Its parameters are fitted at each corner from ac, operating-point and
+.noise runs of the extracted channel. The fit at each corner is given
+below (S, the model bench).
+
+| Parameter | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| Transimpedance at low frequency, high gain | 153.8 | 166.2 | 139.7 | kOhm |
+| Natural frequency, high gain | 17.65 | 17.38 | 17.82 | MHz |
+| Damping, high gain | 1.610 | 1.667 | 1.567 | |
+| Transimpedance at low frequency, low gain | 13.91 | 15.11 | 12.60 | kOhm |
+| Natural frequency, low gain | 57.66 | 57.12 | 57.70 | MHz |
+| Damping, low gain | 0.694 | 0.697 | 0.702 | |
+| Input noise, white level | 0.356 | 0.317 | 0.406 | pA/rtHz |
+| Input noise, corner of the rise | 2.38 | 2.46 | 2.29 | MHz |
+| OUT at rest | 0.544 | 0.603 | 0.483 | V |
+| Zt at 2.6 MHz against the transistors | 0.0014 | 0.0013 | 0.0015 | dB |
+
+The model leaves out slewing and clipping beyond the specified input,
+power-up and the regulator, the comparator's noise and metastability,
+injector mismatch and flicker noise below the band. A damping above 1 at
+high gain means two real poles, about 6.1 MHz and 51 MHz at tt. The model's
+self-test step is the DC transimpedance times the code current, without the
+injector's error, about 154 mV at high gain with code 1 and 167 mV at low
+gain with code 12 at tt. In `make
+datasheet` (seed 1) the model's tone sweep stays within 0.004 dB of the
+transistors from 1.3 to 3.9 MHz at both gains and every corner. A noise
+record of 2,097,152 steps of 1 ns, divided by the model's transimpedance,
+integrates to 1.7% under the .noise figure at every corner, with a standard
+error of 0.6%. The three corners draw the same random sequence, rescaled,
+so the three errors are one draw.
+
+## 11. Open items
+
+The items below are not met. They are listed in signoff/pending as well.
+
+| Item | Figure | Target |
+|---|---|---|
+| Supply current, stretch goal | 0.251 mA at tt | at most 0.22 mA |
+| Noise, stretch goal | 1.015 nArms at ff_hot | at most 0.9 nArms |
+| Self-test guard band | comparator offset about 20 mV sigma; one good ff_hot sample of ten fails step 1 in `make mismatch` | every good part passes |
+| Upper-threshold check at ss, 1.62 V, -20 C, passives low | CODE_HIGH = 2 still passes (`make crossings`) | reports fail |
+
+A preamplifier ahead of the latch, or an offset-cancelled latch, would
+narrow the guard band.
