@@ -18,7 +18,7 @@ class MeasureError(Exception):
 # Waveform files
 # ------------------------------------------------------------------
 
-def read_table(path):
+def read_table(path, min_rows=2):
     """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by name.
 
     A complex vector is written as two columns under one name and comes back
@@ -29,8 +29,8 @@ def read_table(path):
             lines = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two rows of data")
+    if len(lines) < min_rows + 1:
+        raise MeasureError(f"{path}: fewer than {min_rows} rows of data")
     names, rows = lines[0], lines[1:]
     if any(len(row) != len(names) for row in rows):
         raise MeasureError(f"{path}: rows and header differ in length")

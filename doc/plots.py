@@ -24,6 +24,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import measure  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 LAYOUT_WIDTH = 640
@@ -41,20 +44,6 @@ def need(path):
     if not os.path.isfile(path) or os.path.getsize(path) == 0:
         raise PlotError(f"missing run file: {path}")
     return path
-
-
-def read_columns(path):
-    """A whitespace table with a header line, as ngspice's wrdata writes it."""
-    with open(need(path)) as handle:
-        names = handle.readline().split()
-        try:
-            rows = [[float(value) for value in line.split()] for line in handle if line.strip()]
-        except ValueError as error:
-            raise PlotError(f"{path}: {error}") from error
-    data = np.array(rows)
-    if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 2:
-        raise PlotError(f"{path}: table does not match its header")
-    return {name: data[:, index] for index, name in enumerate(names)}
 
 
 def read_csv(path):
@@ -162,7 +151,11 @@ def thd_figure(runs, folder):
 
 
 def selftest_figure(runs, folder):
-    columns = read_columns(os.path.join(runs, "selftest", "spec", "selftest", "tt", "selftest.txt"))
+    try:
+        columns = measure.read_table(need(os.path.join(runs, "selftest", "spec", "selftest", "tt",
+                                                       "selftest.txt")))
+    except measure.MeasureError as error:
+        raise PlotError(str(error)) from None
     time = columns["time"] * 1e6
     traces = [("v(out)", "OUT (V)"), ("v(decision)", "DECISION"), ("v(gain_hi)", "GAIN_HI"),
               ("v(thsel)", "THSEL"), ("v(done)", "DONE"), ("v(sdo)", "SDO")]

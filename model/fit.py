@@ -10,6 +10,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import measure  # noqa: E402
+
 BAND_HZ        = (1.3e6, 3.9e6)
 TONE_HZ        = 2.6e6
 
@@ -44,43 +47,15 @@ class FitError(Exception):
 # ------------------------------------------------------------------
 
 def read_table(path, names, min_rows=1):
-    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames).
-
-    Every one of `names` must be in the header. A complex vector is written
-    as two columns under one name and comes back as one complex column.
-    """
+    """Columns of an ngspice wrdata file, read by the benches' own reader.
+    Every one of `names` must be in the header."""
     try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise FitError(f"cannot read {path}: {error.strerror}") from None
-    if not lines:
-        raise FitError(f"{path}: empty")
-
-    header, rows = lines[0], lines[1:]
-    missing = [name for name in names if name not in header]
+        columns = measure.read_table(path, max(min_rows, 1))
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
+    missing = [name for name in names if name not in columns]
     if missing:
-        raise FitError(f"{path}: no column {', '.join(missing)} in {' '.join(header)}")
-    if len(rows) < min_rows:
-        raise FitError(f"{path}: {len(rows)} rows, at least {min_rows} needed")
-    if any(len(row) != len(header) for row in rows):
-        raise FitError(f"{path}: rows and header differ in length")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise FitError(f"{path}: a value is not a number") from None
-    if not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: a value is not finite")
-
-    columns, index = {}, 0
-    while index < len(header):
-        name = header[index]
-        if index + 1 < len(header) and header[index + 1] == name:
-            columns[name] = data[:, index] + 1j * data[:, index + 1]
-            index += 2
-        else:
-            columns[name] = data[:, index]
-            index += 1
+        raise FitError(f"{path}: no column {', '.join(missing)} in {' '.join(columns)}")
     return columns
 
 

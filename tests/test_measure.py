@@ -130,6 +130,16 @@ def test_read_table_joins_complex_columns(tmp_path):
     assert list(columns["frequency"]) == [1e3, 1e4]
 
 
+def test_read_table_row_count(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("v(out) v(in)\n0.544 0.545\n")
+    assert measure.read_table(path, min_rows=1)["v(out)"][0] == 0.544
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path)
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "absent.txt", min_rows=1)
+
+
 def test_read_table_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_table(tmp_path / "absent.txt")
