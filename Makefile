@@ -12,8 +12,8 @@ FLOW_HOME ?= /opt/orfs/flow
 RTL     := rtl/sequencer_cosim.v rtl/sequencer.sv
 COSIM   := $(BUILD)/sequencer_cosim.so
 
-.PHONY: all deps cosim layout sim signoff pending unit test mismatch crossings model-sweeps flow \
-        datasheet clean
+.PHONY: all deps cosim layout sim signoff pending unit test mismatch crossings coverage model-sweeps \
+        flow datasheet clean
 
 all: cosim
 
@@ -93,25 +93,39 @@ test: signoff
 # Runs outside CI
 # ------------------------------------------------------------------
 
-# Fixed-seed mismatch samples: the self-test at every corner, the ac and
-# supply benches at tt.
-MISMATCH := $(foreach corner,tt ss_cold ff_hot,$(BUILD)/mismatch/selftest-$(corner)) \
-            $(BUILD)/mismatch/ac-tt $(BUILD)/mismatch/supply-tt
+# Fixed-seed mismatch samples, a run for each bench, corner and sample
+# count. Each sample's seed is its number, so a run repeats exactly.
+MISMATCH_RUNS := decision_margin:ff_hot:100 decision_margin:tt:40 decision_margin:ss_cold:40 \
+                 comparator_offset:tt:40 comparator_offset:ss_cold:40 comparator_offset:ff_hot:40 \
+                 selftest:tt:10 selftest:ss_cold:10 selftest:ff_hot:10 \
+                 ac:tt:20 supply:tt:20
+run_field = $(word $(2),$(subst :, ,$(1)))
+MISMATCH  := $(foreach run,$(MISMATCH_RUNS),$(BUILD)/mismatch/$(call run_field,$(run),1)-$(call run_field,$(run),2))
 
-$(BUILD)/mismatch/selftest-%: cosim layout
-	signoff sim $(CONFIG) selftest --corner $* --samples 10 --out $@ > $@.log 2>&1; \
-	    status=$$?; cat $@.log; exit $$status
+define mismatch_rule
+$(BUILD)/mismatch/$(call run_field,$(1),1)-$(call run_field,$(1),2): cosim layout
+	signoff sim $(CONFIG) $(call run_field,$(1),1) --corner $(call run_field,$(1),2) \
+	    --samples $(call run_field,$(1),3) --out $$@ > $$@.log 2>&1; \
+	    status=$$$$?; cat $$@.log; exit $$$$status
+endef
+$(foreach run,$(MISMATCH_RUNS),$(eval $(call mismatch_rule,$(run))))
 
-$(BUILD)/mismatch/ac-tt $(BUILD)/mismatch/supply-tt: cosim layout
-	signoff sim $(CONFIG) $(word 1,$(subst -, ,$(notdir $@))) --corner tt --samples 20 --out $@ > $@.log 2>&1; \
-	    status=$$?; cat $@.log; exit $$status
-
+# Make goes on past a failed run (-k), so the other runs still finish.
 mismatch:
 	rm -rf $(BUILD)/mismatch && mkdir -p $(BUILD)/mismatch
-	$(MAKE) --no-print-directory $(MISMATCH)
+	$(MAKE) --no-print-directory -k $(MISMATCH)
 
 crossings: cosim layout
 	signoff run crossings/cmut_rx_crossings.toml
+
+# Self-test against the planted defects of tests/defects. A defect that the
+# self-test misses is a result to record, so signoff's verdict is printed
+# and make goes on. Only a configuration that can't be read stops it.
+coverage: cosim layout
+	@mkdir -p $(BUILD)
+	signoff run coverage/cmut_rx_coverage.toml > $(BUILD)/coverage.log 2>&1; \
+	    status=$$?; cat $(BUILD)/coverage.log; \
+	    echo "coverage: signoff exit $$status"; test $$status -le 1
 
 # Transistor and model transimpedance from 100 kHz to 20 MHz at every
 # corner, and a long seeded noise record of the model against .noise.

@@ -25,7 +25,7 @@ Xbank       IN_CORE LOAD GAIN_HI VDD VNW 0                         feedback_bank
 Xregulator  VDD 0 IREF RX_EN TEST_EN VREG SENSE DAMP_SENSE VNW BIAS_INJ BIAS_CMP
 +           replica_regulator
 Xinjector   VDD 0 VNW INJECTED CODE3 CODE2 CODE1 CODE0 STEER TEST_EN BIAS_INJ test_injector
-Xcomparator VDD 0 VREG_CORE LOAD VTH_A VTH_B VTREF THSEL STEER TEST_EN BIAS_CMP DECISION
+Xcomparator VDD 0 LOAD VTH_A VTH_B VTREF THSEL RATIO CAPTURE STEER TEST_EN BIAS_CMP DECISION
 +           comparator
 
 R_in_wire   IN IN_CORE          1.5

@@ -1,4 +1,4 @@
-* decision_margin: self-test decision margin at both gains, bench logic
+* decision_margin: self-test decision margins at both gains and in the ratio steps, bench logic
 
 .include fixture.spice
 .include ../circuits/cmut_rx.spice
@@ -6,6 +6,13 @@
 .param vcmut=0.545 vtref=0.45
 .param period=384.615n
 .param code_high=1 code_low=12
+
+* The ratio steps start at strobe 25 and capture at strobes 27 and 35,
+* tracking OUT for a cycle before. The control section's plan must agree,
+* and it checks RATIO at each strobe.
+.param ratio_rise={24.5 * period + 5n}
+.param first_on={25 * period + 5n} first_off={27 * period + 5n}
+.param second_on={33 * period + 5n} second_off={35 * period + 5n}
 
 * supply, reference, element, next stage and thresholds
 V_supply    SUPPLY 0     {vdd}
@@ -20,48 +27,57 @@ X_thresholds VTREF VTH_A_SET VTH_B_SET 0 thresholds
 V_trial_a   VTH_A VTH_A_SET  0
 V_trial_b   VTH_B VTH_B_SET  0
 
-* bench logic, changed between strobes by the control section
-V_high      HIGH_SOURCE  0 {vdd}
-V_steer     STEER_SOURCE 0 pulse(0 {vdd} {period/2} 1n 1n {period/2 - 1n} {period})
-V_gain      GAIN_SOURCE  0 {vdd}
-V_thsel     THSEL_SOURCE 0 0
-B_code3     CODE3_SOURCE 0 V = v(GAIN_SOURCE) > {vdd/2} ? {vdd * floor(code_high / 8)} : {vdd * floor(code_low / 8)}
+* bench logic, gain and low-gain code changed between strobes by the
+* control section
+V_high      HIGH_SOURCE    0 {vdd}
+V_steer     STEER_SOURCE   0 pulse(0 {vdd} {period/2} 1n 1n {period/2 - 1n} {period})
+V_gain      GAIN_SOURCE    0 {vdd}
+V_thsel     THSEL_SOURCE   0 0
+V_low_code  LOW_CODE       0 {code_low}
+V_ratio     RATIO_SOURCE   0 pwl(0 0 {ratio_rise} 0 {ratio_rise + 1n} {vdd})
+V_capture   CAPTURE_SOURCE 0 pwl(0 0 {first_on} 0 {first_on + 1n} {vdd} {first_off} {vdd} {first_off + 1n} 0
++                               {second_on} 0 {second_on + 1n} {vdd} {second_off} {vdd} {second_off + 1n} 0)
+B_code3     CODE3_SOURCE 0 V = v(GAIN_SOURCE) > {vdd/2} ? {vdd * floor(code_high / 8)}
++                              : {vdd} * floor(v(LOW_CODE) / 8 + 0.01)
 B_code2     CODE2_SOURCE 0 V = v(GAIN_SOURCE) > {vdd/2} ? {vdd * (floor(code_high / 4) - 2 * floor(code_high / 8))}
-+                              : {vdd * (floor(code_low / 4) - 2 * floor(code_low / 8))}
++                              : {vdd} * (floor(v(LOW_CODE) / 4 + 0.01) - 2 * floor(v(LOW_CODE) / 8 + 0.01))
 B_code1     CODE1_SOURCE 0 V = v(GAIN_SOURCE) > {vdd/2} ? {vdd * (floor(code_high / 2) - 2 * floor(code_high / 4))}
-+                              : {vdd * (floor(code_low / 2) - 2 * floor(code_low / 4))}
++                              : {vdd} * (floor(v(LOW_CODE) / 2 + 0.01) - 2 * floor(v(LOW_CODE) / 4 + 0.01))
 B_code0     CODE0_SOURCE 0 V = v(GAIN_SOURCE) > {vdd/2} ? {vdd * (code_high - 2 * floor(code_high / 2))}
-+                              : {vdd * (code_low - 2 * floor(code_low / 2))}
-X_rx_en     HIGH_SOURCE  RX_EN   VDD 0 logic_drive
-X_test      HIGH_SOURCE  TEST_EN VDD 0 logic_drive
-X_gain      GAIN_SOURCE  GAIN_HI VDD 0 logic_drive
-X_thsel     THSEL_SOURCE THSEL   VDD 0 logic_drive
-X_code3     CODE3_SOURCE CODE3   VDD 0 logic_drive
-X_code2     CODE2_SOURCE CODE2   VDD 0 logic_drive
-X_code1     CODE1_SOURCE CODE1   VDD 0 logic_drive
-X_code0     CODE0_SOURCE CODE0   VDD 0 logic_drive
-X_steer     STEER_SOURCE STEER   VDD 0 logic_drive
++                              : {vdd} * (floor(v(LOW_CODE) + 0.01) - 2 * floor(v(LOW_CODE) / 2 + 0.01))
+X_rx_en     HIGH_SOURCE    RX_EN   VDD 0 logic_drive
+X_test      HIGH_SOURCE    TEST_EN VDD 0 logic_drive
+X_gain      GAIN_SOURCE    GAIN_HI VDD 0 logic_drive
+X_thsel     THSEL_SOURCE   THSEL   VDD 0 logic_drive
+X_ratio     RATIO_SOURCE   RATIO   VDD 0 logic_drive
+X_capture   CAPTURE_SOURCE CAPTURE VDD 0 logic_drive
+X_code3     CODE3_SOURCE   CODE3   VDD 0 logic_drive
+X_code2     CODE2_SOURCE   CODE2   VDD 0 logic_drive
+X_code1     CODE1_SOURCE   CODE1   VDD 0 logic_drive
+X_code0     CODE0_SOURCE   CODE0   VDD 0 logic_drive
+X_steer     STEER_SOURCE   STEER   VDD 0 logic_drive
 C_decision  DECISION 0 20f
 
 Xdut VDD 0 IN OUT IREF RX_EN GAIN_HI TEST_EN CODE3 CODE2 CODE1 CODE0 STEER THSEL
-+    VTH_A VTH_B VTREF DECISION cmut_rx
++    RATIO CAPTURE VTH_A VTH_B VTREF DECISION cmut_rx
 
 .control
 set num_threads=1
-save v(supply) v(steer) v(decision) v(vtref) v(xdut.out_core) v(xdut.xcomparator.trip)
-+    v(xdut.xcomparator.vth)
+save v(supply) v(steer) v(decision) v(vtref) v(xdut.out_core) v(xdut.xcomparator.vth) v(ratio)
 
 * ------------------------------------------------------------------
 * Strobe plan
 * ------------------------------------------------------------------
 
-* Each gain takes the VTH_A and VTH_B steps twice at the bench levels.
-* A bisection of VTH_A around the comparator's input then finds the level
-* where the decision flips, and a shorter one of VTH_B around that flip
-* finds it through the other multiplexer path. The two paths flip up to
-* 7 mV apart at ss_cold, so neither can stand in for the other.
+* Each gain takes the VTH_A and VTH_B steps once at the bench levels. A
+* bisection of VTH_A around the measured step then finds the level where
+* the decision flips, and a shorter one of VTH_B around that flip finds it
+* through the other multiplexer path. Strobes 25 to 32 are the ratio step
+* that holds the low-gain step at code 10 and 33 to 40 the one at code 12:
+* two strobes at low gain, the capture, then five at high gain with
+* CODE_HIGH, of which the last four count.
 let period = 384.615e-9
-let rounds = 2
+let rounds = 1
 let searches_a = 6
 let searches_b = 4
 let window_a = 48e-3
@@ -69,18 +85,30 @@ let window_b = 12e-3
 let resolution_mv = 1e3 * window_a / 2^searches_a
 let per_gain = 2 * rounds + searches_a + searches_b
 let last_a = 2 * rounds + searches_a - 1
-let strobes = 2 * per_gain
+let first_ratio = 2 * per_gain + 1
+let ratio_strobes = 8
+let strobes = first_ratio + 2 * ratio_strobes - 1
 let stop_total = (strobes + 0.5) * period
 
 let step_mv = vector(2)
-let tracking_mv = vector(2)
 let input_mv = vector(2)
 let level_a_mv = vector(2)
 let level_b_mv = vector(2)
 let flip_a_mv = vector(2)
 let flip_b_mv = vector(2)
+let held_mv = vector(2)
+let compared_least = vector(2)
+let compared_most = vector(2)
+let compared_least[0] = 1e3
+let compared_least[1] = 1e3
+let compared_most[0] = 0
+let compared_most[1] = 0
 let wrong = 0
+let wrong_ratio = vector(2)
+let wrong_ratio[0] = 0
+let wrong_ratio[1] = 0
 let pinned = 0
+let off_plan = 0
 
 * ------------------------------------------------------------------
 * Strobes
@@ -94,48 +122,74 @@ let vdd_level = v(supply)[0]
 let half = 0.5 * vdd_level
 
 while strobe <= strobes
-  let gain_index = floor((strobe - 1) / per_gain)
-  let position = strobe - 1 - gain_index * per_gain
   let strobe_start = (strobe - 0.3) * period
 
-  * OUT at rest is taken just before STEER rises, since the rising edge
-  * kicks TRIP through the latch's reset for a few ns
+  * OUT at rest is taken just before STEER rises, where the comparator
+  * ends its zeroing phase
   meas tran strobe_time when v(steer)=$&half fall=1 td=$&strobe_start
-  let rest_time = strobe_time - 0.5 * period - 3e-9
-  meas tran trip_now find v(xdut.xcomparator.trip) at=$&strobe_time
+  let rest_time = strobe_time - 0.5 * period - 1e-9
   meas tran out_now find v(xdut.out_core) at=$&strobe_time
   meas tran ref_now find v(vtref) at=$&strobe_time
   meas tran vth_now find v(xdut.xcomparator.vth) at=$&strobe_time
   meas tran out_rest find v(xdut.out_core) at=$&rest_time
   let decided_at = strobe_time + 60e-9
   meas tran decision_now find v(decision) at=$&decided_at
-  let input_now = 1e3 * (trip_now - out_now)
+  meas tran ratio_now find v(ratio) at=$&strobe_time
+  let input_now = 1e3 * (out_rest - out_now)
   let level_now = 1e3 * (ref_now - vth_now)
   let decided_one = decision_now gt half
+  let ratio_on = ratio_now gt half
+  let in_ratio = strobe ge first_ratio
+  if ratio_on ne in_ratio
+    let off_plan = off_plan + 1
+  end
 
-  if position lt 2 * rounds
-    * bench levels, VTH_A then VTH_B
-    let at_b = position - 2 * floor(position / 2)
-    if at_b eq 1
-      let level_b_mv[gain_index] = level_now
-      let wrong = wrong + decided_one
+  if strobe lt first_ratio
+    let gain_index = floor((strobe - 1) / per_gain)
+    let position = strobe - 1 - gain_index * per_gain
+    if position lt 2 * rounds
+      * bench levels, VTH_A then VTH_B
+      let at_b = position - 2 * floor(position / 2)
+      if at_b eq 1
+        let level_b_mv[gain_index] = level_now
+        let wrong = wrong + decided_one
+      else
+        let level_a_mv[gain_index] = level_now
+        let wrong = wrong + 1 - decided_one
+      end
+      let input_mv[gain_index] = input_now
+      let step_mv[gain_index] = input_now
+      if position eq 2 * rounds - 1
+        let lower = input_now - 1e3 * window_a
+        let upper = input_now + 1e3 * window_a
+      end
     else
-      let level_a_mv[gain_index] = level_now
-      let wrong = wrong + 1 - decided_one
-    end
-    let input_mv[gain_index] = input_now
-    let step_mv[gain_index] = 1e3 * (out_rest - out_now)
-    let tracking_mv[gain_index] = 1e3 * trip_now - 1e3 * out_rest
-    if position eq 2 * rounds - 1
-      let lower = input_now - 1e3 * window_a
-      let upper = input_now + 1e3 * window_a
+      * bisection on the selected threshold
+      if decided_one
+        let lower = level_now
+      else
+        let upper = level_now
+      end
     end
   else
-    * bisection on the selected threshold
-    if decided_one
-      let lower = level_now
-    else
-      let upper = level_now
+    * ratio steps: the held step, then the compared ones
+    let ratio_index = floor((strobe - first_ratio) / ratio_strobes)
+    let position = strobe - first_ratio - ratio_index * ratio_strobes
+    if position eq 2
+      let held_mv[ratio_index] = input_now
+    end
+    if position ge 4
+      if input_now lt compared_least[ratio_index]
+        let compared_least[ratio_index] = input_now
+      end
+      if input_now gt compared_most[ratio_index]
+        let compared_most[ratio_index] = input_now
+      end
+      if ratio_index eq 0
+        let wrong_ratio[0] = wrong_ratio[0] + 1 - decided_one
+      else
+        let wrong_ratio[1] = wrong_ratio[1] + decided_one
+      end
     end
   end
 
@@ -143,46 +197,66 @@ while strobe <= strobes
   let next_thsel = 0
   let next_trial_a = 0
   let next_trial_b = 0
-  if position lt 2 * rounds - 1
-    let next_thsel = 1 - at_b
-  end
-  if position ge 2 * rounds - 1
-    if position lt last_a
-      let trial_level = 0.5 * (lower + upper)
-      let next_trial_a = 1e-3 * (level_a_mv[gain_index] - trial_level)
+  let next_gain = 1
+  let next_code = 0
+  if strobe lt first_ratio
+    if position lt 2 * rounds - 1
+      let next_thsel = 1 - at_b
+    end
+    if position ge 2 * rounds - 1
+      if position lt last_a
+        let trial_level = 0.5 * (lower + upper)
+        let next_trial_a = 1e-3 * (level_a_mv[gain_index] - trial_level)
+      end
+    end
+    if position eq last_a
+      let flip_a_mv[gain_index] = 0.5 * (lower + upper)
+      if lower lt input_mv[gain_index] - 1e3 * window_a + 0.1
+        let pinned = pinned + 1
+      end
+      if upper gt input_mv[gain_index] + 1e3 * window_a - 0.1
+        let pinned = pinned + 1
+      end
+      let lower = flip_a_mv[gain_index] - 1e3 * window_b
+      let upper = flip_a_mv[gain_index] + 1e3 * window_b
+    end
+    if position ge last_a
+      if position lt per_gain - 1
+        let next_thsel = 1
+        let trial_level = 0.5 * (lower + upper)
+        let next_trial_b = 1e-3 * (level_b_mv[gain_index] - trial_level)
+      end
+    end
+    if position eq per_gain - 1
+      let flip_b_mv[gain_index] = 0.5 * (lower + upper)
+      if lower lt flip_a_mv[gain_index] - 1e3 * window_b + 0.1
+        let pinned = pinned + 1
+      end
+      if upper gt flip_a_mv[gain_index] + 1e3 * window_b - 0.1
+        let pinned = pinned + 1
+      end
+    end
+    if strobe ge per_gain
+      let next_gain = 0
+      let next_code = 12
+    end
+    if strobe eq first_ratio - 1
+      let next_code = 10
+    end
+  else
+    if position lt 2
+      let next_gain = 0
+      let next_code = 10 + 2 * ratio_index
+    end
+    if position eq ratio_strobes - 1
+      let next_gain = 0
+      let next_code = 12
     end
   end
-  if position eq last_a
-    let flip_a_mv[gain_index] = 0.5 * (lower + upper)
-    if lower lt input_mv[gain_index] - 1e3 * window_a + 0.1
-      let pinned = pinned + 1
-    end
-    if upper gt input_mv[gain_index] + 1e3 * window_a - 0.1
-      let pinned = pinned + 1
-    end
-    let lower = flip_a_mv[gain_index] - 1e3 * window_b
-    let upper = flip_a_mv[gain_index] + 1e3 * window_b
-  end
-  if position ge last_a
-    if position lt per_gain - 1
-      let next_thsel = 1
-      let trial_level = 0.5 * (lower + upper)
-      let next_trial_b = 1e-3 * (level_b_mv[gain_index] - trial_level)
-    end
-  end
-  if position eq per_gain - 1
-    let flip_b_mv[gain_index] = 0.5 * (lower + upper)
-    if lower lt flip_a_mv[gain_index] - 1e3 * window_b + 0.1
-      let pinned = pinned + 1
-    end
-    if upper gt flip_a_mv[gain_index] + 1e3 * window_b - 0.1
-      let pinned = pinned + 1
-    end
-    if gain_index eq 0
-      alter V_gain dc = 0
-    end
-  end
+  let gain_level = next_gain * vdd_level
   let thsel_level = next_thsel * vdd_level
+  alter V_gain dc = $&gain_level
+  alter V_low_code dc = $&next_code
   alter V_thsel dc = $&thsel_level
   alter V_trial_a dc = $&next_trial_a
   alter V_trial_b dc = $&next_trial_b
@@ -200,10 +274,11 @@ end
 * Figures
 * ------------------------------------------------------------------
 
-* The decision is 1 while the input exceeds the level, so VTH_A has margin
-* up to its flip and VTH_B from its own. A wrong decision at a bench level
-* counts as negative margin even where a search puts the flip on the right
-* side of that level, which it can do only within its resolution.
+* The decision is 1 while the step exceeds the level, so VTH_A has margin
+* up to its flip and VTH_B from its own. The ratio steps have no level to
+* search, so their margin is the distance of the high-gain step from the
+* held one, corrected by the offset that the high-gain search found. A
+* wrong decision counts as negative margin in its own figure.
 let margin_a = flip_a_mv - level_a_mv
 let margin_b = level_b_mv - flip_b_mv
 let offset_mv = input_mv - flip_a_mv
@@ -219,15 +294,25 @@ if wrong gt 0
     let margin_least = -resolution_mv
   end
 end
+let ratio_each = vector(2)
+let ratio_each[0] = compared_least[0] - held_mv[0] - offset_mv[0]
+let ratio_each[1] = held_mv[1] - compared_most[1] + offset_mv[0]
+let ratio_index = 0
+while ratio_index lt 2
+  if wrong_ratio[ratio_index] gt 0
+    if ratio_each[ratio_index] gt -resolution_mv
+      let ratio_each[ratio_index] = -resolution_mv
+    end
+  end
+  let ratio_index = ratio_index + 1
+end
+let ratio_lower_db = 20 * log10(10 * compared_least[0] / held_mv[0])
+let ratio_upper_db = 20 * log10(12 * compared_most[1] / held_mv[1])
 
 let figure = step_mv[0]
 echo "step_high_mv = $&figure"
 let figure = step_mv[1]
 echo "step_low_mv = $&figure"
-let figure = tracking_mv[0]
-echo "tracking_high_mv = $&figure"
-let figure = tracking_mv[1]
-echo "tracking_low_mv = $&figure"
 let figure = offset_mv[0]
 echo "offset_high_mv = $&figure"
 let figure = offset_mv[1]
@@ -244,6 +329,16 @@ let figure = level_a_mv[0]
 echo "level_a_mv = $&figure"
 let figure = level_b_mv[0]
 echo "level_b_mv = $&figure"
+let figure = held_mv[0]
+echo "held_lower_mv = $&figure"
+let figure = compared_least[0]
+echo "compared_lower_mv = $&figure"
+let figure = held_mv[1]
+echo "held_upper_mv = $&figure"
+let figure = compared_most[1]
+echo "compared_upper_mv = $&figure"
+echo "gain_ratio_lower_db = $&ratio_lower_db"
+echo "gain_ratio_upper_db = $&ratio_upper_db"
 let figure = margin_each[0]
 echo "margin_high_a_mv = $&figure"
 let figure = margin_each[1]
@@ -252,11 +347,25 @@ let figure = margin_each[2]
 echo "margin_low_a_mv = $&figure"
 let figure = margin_each[3]
 echo "margin_low_b_mv = $&figure"
+let figure = ratio_each[0]
+echo "margin_ratio_lower_mv = $&figure"
+let figure = ratio_each[1]
+echo "margin_ratio_upper_mv = $&figure"
 echo "wrong_decisions = $&wrong"
+let figure = wrong_ratio[0] + wrong_ratio[1]
+echo "wrong_ratio_decisions = $&figure"
+if off_plan gt 0
+  echo "decision_margin: RATIO does not follow the strobe plan"
+end
 if pinned gt 0
   echo "decision_margin: a flip lies outside its search window"
-else
+end
+if pinned + off_plan eq 0
   echo "margin_mv = $&margin_least"
+  let figure = ratio_each[0]
+  echo "ratio_lower_margin_mv = $&figure"
+  let figure = ratio_each[1]
+  echo "ratio_upper_margin_mv = $&figure"
 end
 .endc
 .end

@@ -23,8 +23,8 @@ X_second    MID VSS VSS VDD VDD OUT sky130_fd_sc_hd__inv_1
 * bench thresholds through 1 kOhm
 .subckt thresholds VTREF VTH_A VTH_B VSS
 V_tref      TREF_SOURCE VSS  {vtref}
-V_tha       THA_SOURCE  VSS  {vtref - 0.102}
-V_thb       THB_SOURCE  VSS  {vtref - 0.235}
+V_tha       THA_SOURCE  VSS  {vtref - 0.115}
+V_thb       THB_SOURCE  VSS  {vtref - 0.205}
 R_tref      TREF_SOURCE VTREF 1k
 R_tha       THA_SOURCE  VTH_A 1k
 R_thb       THB_SOURCE  VTH_B 1k

@@ -19,6 +19,8 @@ X_code1     CODE1_SOURCE CODE1   VDD 0 logic_drive
 X_code0     CODE0_SOURCE CODE0   VDD 0 logic_drive
 X_steer     HIGH_SOURCE  STEER   VDD 0 logic_drive
 X_thsel     LOW_SOURCE   THSEL   VDD 0 logic_drive
+X_ratio     LOW_SOURCE   RATIO   VDD 0 logic_drive
+X_capture   LOW_SOURCE   CAPTURE VDD 0 logic_drive
 
 * ammeter between the injector and the TIA input
 V_ammeter   INJECTED IN_CORE     0

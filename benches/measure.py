@@ -214,18 +214,20 @@ def settle_time(time, value, event, stop, tolerance=0.01, hold_share=0.2):
 # ------------------------------------------------------------------
 
 FRAME = (1, 0, 1)
+STEPS = 6
+WORD_BITS = 1 + STEPS + len(FRAME)
 
 
 def status_word(time, clock, done, data, threshold):
-    """The eight bits on SDO, sampled at each falling clock edge while DONE is high."""
+    """The ten bits on SDO, sampled at each falling clock edge while DONE is high."""
     falling = np.nonzero((clock[:-1] >= threshold) & (clock[1:] < threshold))[0]
     bits = []
     for index in falling:
         instant = time[index] + (time[index + 1] - time[index]) * (clock[index] - threshold) / (clock[index] - clock[index + 1])
         if np.interp(instant, time, done) >= threshold:
             bits.append(int(np.interp(instant, time, data) >= threshold))
-    if len(bits) != 8:
-        raise MeasureError(f"status frame holds {len(bits)} bits, not 8")
+    if len(bits) != WORD_BITS:
+        raise MeasureError(f"status frame holds {len(bits)} bits, not {WORD_BITS}")
     if tuple(bits[-3:]) != FRAME:
         raise MeasureError(f"status frame ends {bits[-3:]}, not {list(FRAME)}")
     return bits
@@ -322,7 +324,7 @@ def post_status(arguments):
     bits = status_word(column(columns, "time"), column(columns, "v(steer)"),
                        column(columns, "v(done)"), column(columns, "v(sdo)"), threshold)
     report("status_word", word_value(bits))
-    for number in range(4):
+    for number in range(STEPS):
         report(f"step{number + 1}_pass", bits[1 + number])
     if mode == "pass":
         report("pass", bits[0])
@@ -330,6 +332,9 @@ def post_status(arguments):
         report("fail_reported", 1 - bits[0])
     elif mode == "upper":
         report("upper_step_failed", 1 - bits[2])
+        report("fail_reported", 1 - bits[0])
+    elif mode == "ratio":
+        report("ratio_failed", 1 - (bits[5] & bits[6]))
         report("fail_reported", 1 - bits[0])
     else:
         raise MeasureError(f"unknown status mode {mode}")

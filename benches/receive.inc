@@ -33,6 +33,8 @@ X_code1     LOW_SOURCE   CODE1   VDD 0 logic_drive
 X_code0     LOW_SOURCE   CODE0   VDD 0 logic_drive
 X_steer     LOW_SOURCE   STEER   VDD 0 logic_drive
 X_thsel     LOW_SOURCE   THSEL   VDD 0 logic_drive
+X_ratio     LOW_SOURCE   RATIO   VDD 0 logic_drive
+X_capture   LOW_SOURCE   CAPTURE VDD 0 logic_drive
 
 Xdut VDD 0 IN OUT IREF RX_EN GAIN_HI TEST_EN CODE3 CODE2 CODE1 CODE0 STEER THSEL
-+    VTH_A VTH_B VTREF DECISION cmut_rx
++    RATIO CAPTURE VTH_A VTH_B VTREF DECISION cmut_rx

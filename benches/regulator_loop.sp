@@ -15,6 +15,8 @@ X_code1     LOW_SOURCE   CODE1   VDD 0 logic_drive
 X_code0     LOW_SOURCE   CODE0   VDD 0 logic_drive
 X_steer     LOW_SOURCE   STEER   VDD 0 logic_drive
 X_thsel     LOW_SOURCE   THSEL   VDD 0 logic_drive
+X_ratio     LOW_SOURCE   RATIO   VDD 0 logic_drive
+X_capture   LOW_SOURCE   CAPTURE VDD 0 logic_drive
 R_out_join  DRIVER LOAD            0.1
 R_injected  INJECTED IN_CORE       0.1
 

@@ -48,10 +48,13 @@ A_to_logic  [STEER RX_EN POR_N START DECISION CH3 CH2 CH1 CH0 CL3 CL2 CL1 CL0]
 +            d_cl3 d_cl2 d_cl1 d_cl0] to_logic
 A_sequencer [d_steer d_rst_n d_por_n d_start d_decision d_ch3 d_ch2 d_ch1 d_ch0
 +            d_cl3 d_cl2 d_cl1 d_cl0]
-+           [d_gain_hi d_test_en d_code3 d_code2 d_code1 d_code0 d_thsel d_sdo d_done]
++           [d_gain_hi d_test_en d_code3 d_code2 d_code1 d_code0 d_thsel d_ratio d_capture d_sdo
++            d_done]
 +           sequencer_model
-A_to_analog [d_gain_hi d_test_en d_code3 d_code2 d_code1 d_code0 d_thsel d_sdo d_done]
-+           [GAIN_RAW TEST_RAW CODE3_RAW CODE2_RAW CODE1_RAW CODE0_RAW THSEL_RAW SDO_RAW DONE_RAW]
+A_to_analog [d_gain_hi d_test_en d_code3 d_code2 d_code1 d_code0 d_thsel d_ratio d_capture d_sdo
++            d_done]
++           [GAIN_RAW TEST_RAW CODE3_RAW CODE2_RAW CODE1_RAW CODE0_RAW THSEL_RAW RATIO_RAW CAPTURE_RAW
++            SDO_RAW DONE_RAW]
 +           to_analog
 
 .model to_logic  adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=100p fall_delay=100p)
@@ -66,18 +69,21 @@ X_code2     CODE2_RAW CODE2   VDD 0 logic_drive
 X_code1     CODE1_RAW CODE1   VDD 0 logic_drive
 X_code0     CODE0_RAW CODE0   VDD 0 logic_drive
 X_thsel     THSEL_RAW THSEL   VDD 0 logic_drive
+X_ratio     RATIO_RAW RATIO   VDD 0 logic_drive
+X_capture   CAPTURE_RAW CAPTURE VDD 0 logic_drive
 X_sdo       SDO_RAW   SDO     VDD 0 logic_drive
 X_done      DONE_RAW  DONE    VDD 0 logic_drive
 C_sdo       SDO  0 20f
 C_done      DONE 0 20f
 
 Xdut VDD 0 IN OUT IREF RX_EN GAIN_HI TEST_EN CODE3 CODE2 CODE1 CODE0 STEER THSEL
-+    VTH_A VTH_B VTREF DECISION cmut_rx
++    RATIO CAPTURE VTH_A VTH_B VTREF DECISION cmut_rx
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 29u 0 2n
+tran 1n 37u 0 2n
 wrdata selftest.txt v(steer) v(done) v(sdo) v(out) v(decision) v(gain_hi) v(thsel) v(test_en)
++   v(ratio) v(capture)
 .endc

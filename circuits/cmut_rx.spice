@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------
 
 .subckt cmut_rx VDD VSS IN OUT IREF RX_EN GAIN_HI TEST_EN CODE3 CODE2 CODE1 CODE0
-+ STEER THSEL VTH_A VTH_B VTREF DECISION
++ STEER THSEL RATIO CAPTURE VTH_A VTH_B VTREF DECISION
 
 * ------------------------------------------------------------------
 * Signal path
@@ -26,8 +26,8 @@ Xregulator  VDD VSS IREF RX_EN TEST_EN VREG VREG_CORE VREG_CORE VNW BIAS_INJ BIA
 * ------------------------------------------------------------------
 
 Xinjector   VDD VSS VNW IN_CORE CODE3 CODE2 CODE1 CODE0 STEER TEST_EN BIAS_INJ test_injector
-Xcomparator VDD VSS VREG_CORE OUT_CORE VTH_A VTH_B VTREF THSEL STEER TEST_EN BIAS_CMP DECISION
-+           comparator
+Xcomparator VDD VSS OUT_CORE VTH_A VTH_B VTREF THSEL RATIO CAPTURE STEER TEST_EN BIAS_CMP
++           DECISION comparator
 
 * ------------------------------------------------------------------
 * Wire estimates between blocks

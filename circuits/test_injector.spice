@@ -61,7 +61,9 @@ XKI2  IN   KGATE CI2 VNW sky130_fd_pr__pfet_01v8 W=8  L=0.5 ad=2.32 as=2.32 pd=1
 XKD2  DUMP VSS CD2 VDD sky130_fd_pr__pfet_01v8 W=8  L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XKI3  IN   KGATE CI3 VNW sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XKD3  DUMP VSS CD3 VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XKGP  KGATE TEST_EN VNW VNW sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ VNW is quiet, so no ripple reaches the gates
+* XKGP is long because its source is VNW, fed through 2.8 MOhm. At L = 0.15
+* it leaked 22 nA in test mode at ff_hot and pulled VNW down by 60 mV.
+XKGP  KGATE TEST_EN VNW VNW sky130_fd_pr__pfet_01v8 W=1 L=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ VNW is quiet, so no ripple reaches the gates
 XKGN  KGATE TEST_EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKC0  CI0  TEN_B   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds CI at VSS in receive
 XKC1  CI1  TEN_B   VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

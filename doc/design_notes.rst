@@ -116,6 +116,8 @@ The comparator's first cut met four failures in its own deck.
   is the CMUT element's DC current through its 1 MOhm, since the bench holds
   VCMUT at the tt level of IN.
 
+This comparator was later replaced by the offset-cancelled one of section 4.
+
 2.6 Supply ripple at OUT
 ------------------------
 
@@ -184,6 +186,22 @@ current sets the noise. At ff_hot the noise is 1.016 nArms against the
 meet the supply goal and move the noise further from its goal, so both
 stretch rows stay unmet.
 
+2.8 Well bias in test mode
+--------------------------
+
+With TEST_EN high, VNW fell 58 mV at ff_hot and 1.4 mV at tt. XKGP, the
+L = 0.15 um pfet that pulls the injector's cascode gates to VNW in
+receive, is off in test mode but leaked 22 nA through the 2.8 MOhm well
+filter. At L = 0.5 um it leaks about 4 pA, and the well_bias bench gives a
+move of 0.006 mV at tt, 0.017 mV at ss_cold and 0.21 mV at ff_hot, held by
+the project row vnw_test_shift (at most 5 mV). The other devices on VNW
+leak 165 pA in all in receive and 108 pA in test mode at ff_hot.
+
+When test mode ends, XKGP charges the cascode gates from VNW, which dips
+4.9 mV at tt and 7.7 mV at ff_hot and recovers over about 60 us. The
+receive figures after a self-test are therefore those of a settled channel
+only about 60 us after TEST_EN falls. This is not changed.
+
 3. Benches
 ==========
 
@@ -218,15 +236,152 @@ encircles -1 gets every margin negative. The test loop with a dip first
 carried a pure delay at a gain of 3, which is itself unstable, and now
 carries an all-pass lag instead.
 
-4. Self-test guard band
-=======================
+4. Self-test
+============
 
-4.1 Levels
+4.1 The first comparator
+------------------------
+
+The first comparator compared OUT with a trip reference, a copy of one core
+finger, through two pfet pairs into a StrongARM latch. Over 20 samples a
+corner its offset was 20 mV sigma, mostly from the latch pfets XCPP and
+XCPQ (W = 1 um, L = 0.35 um, 18 mV each), because the long input pairs gave
+a gain of only about 1.4 ahead of them. The trip reference added -9.9 to
++8.4 mV of tracking error. With VTH_A 102 mV and VTH_B 235 mV below VTREF
+the least decision margin at ff_hot was 8.1 mV against a bound of 8 mV, one
+good ff_hot sample of ten failed the self-test in ``make mismatch``, and the
+part with eight of 22 R_H units shorted passed VTH_A in 20 of 60 samples.
+Two larger latch sizings were tried and dropped (W = 2 um, L = 0.7 um gave
+22.9 mV sigma at ff_hot; W = 4 um, L = 1 um did not decide). Each gain was
+also checked on its own against one window wide enough for R_H's sheet
+spread, so a gain step outside about 15 to 30 dB was needed to fail.
+
+4.2 Offset-cancelled comparator
+-------------------------------
+
+The comparator now samples OUT's step on STEER's two phases. OUT reaches
+SIG, the plate of the signal side's sampling capacitor, through a switch
+that is on in test mode, and REF, the plate of the reference side's, is
+switched between VTREF and the selected threshold. While STEER is low and a
+delay of about 35 ns after its fall has run out, the comparator zeroes: the
+gates of its preamplifier, GS and GR, are held at VCM (an nfet diode at
+0.6 to 0.8 V), and so is the latch side of its output coupling capacitors,
+while REF sits at VTREF. OUT's rest level is thus stored on the signal
+capacitor and the preamplifier's offset, times its gain, on the coupling
+capacitors. When STEER rises the zeroing switches open, and about 1 ns
+later REF moves to the threshold. GS follows OUT's step and GR the
+threshold's, and the latch decides on STEER's fall as before. A larger
+step than VTREF minus the threshold gives a 1.
+
+In the ratio mode the reference side holds a step instead. While RATIO and
+CAPTURE are high, REF tracks SIG onto a 2 pF hold capacitor, and its switch
+opens at STEER's fall, so GR keeps the step of that cycle. CAPTURE is high
+for two cycles, so REF already follows OUT when the captured cycle begins.
+The reference side and the coupling capacitors are then no longer zeroed,
+while GS is zeroed in every cycle, so the following steps are compared with
+the held one. The preamplifier's offset stays stored from the capture
+cycle, in which both gates were zeroed together. The sequencer captures the
+low-gain step and compares the high-gain step with it (section 4.5).
+
+The preamplifier is an lvt pfet pair near weak inversion on a 4 uA tail
+with 200 kOhm loads, a gain of 5 to 8 over the corners. The comparator
+alone gives the input-referred offsets below over 20 samples a corner
+(comparator_offset bench, ``signoff sim`` on this revision's comparator).
+The ratio mode's offset lies 1.1 to 5.6 mV above the threshold mode's in
+every sample, a systematic part that the margins of section 4.5 allow for.
+In test mode the comparator draws about 16 uA at tt, 10 uA of it in VCM's
+diode (the comparator_offset deck's supply current over two periods, a
+scratch run). In receive it draws only leakage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Threshold mode, mean and sigma (mV)
+     - Ratio mode, mean and sigma (mV)
+     - Ratio less threshold mode (mV)
+     - Worst of both (mV)
+   * - tt
+     - -0.07, 1.47
+     - 4.93, 1.49
+     - 4.31 to 5.62
+     - 7.59
+   * - ss_cold
+     - -0.84, 1.40
+     - 1.23, 1.37
+     - 1.12 to 2.44
+     - 3.47
+   * - ff_hot
+     - 0.43, 1.77
+     - 4.44, 1.88
+     - 2.81 to 5.25
+     - 6.09
+
+4.3 Failures met on the way
+---------------------------
+
+Each failure below was met in the comparator_offset bench, with the
+comparator alone, unless another bench is named.
+
+- The hold delay's buffer had an odd number of stages, so PHASE was the
+  inverse of HOLD and the zeroing ran while STEER was high. Three gates of
+  the mode decode had pull-up and pull-down networks that were not
+  complements, and the reference plate floated. Both were netlist slips,
+  found in the first waveforms.
+- The held plate's switch dumps its channel charge when it opens at the end
+  of the capture. At W = 0.42 um, L = 1 um with a 0.5 pF hold capacitor the
+  ratio mode's offset was 10.2 mV at tt. A dummy of half the channel area
+  left 3.6 mV and one of the whole area 0.5 mV, but after the switch was
+  made shorter for settling the same dummy overcorrected by 4.7 mV. The
+  dummy was removed and the hold capacitor grew to 2 pF.
+- With the preamplifier's gates zeroed at VTREF (0.45 V) the pair went
+  into triode at ff_hot once both gates moved down by the step, and its
+  gain fell from 3.8 to 2.8. The offset was 7.2 mV sigma at ff_hot. The
+  gates now zero at VCM.
+- With the pair's wells on their common source, the gates coupled to that
+  node through the well. In the ratio mode the held gate had been released
+  with both gates balanced and the signal gate with them apart, so the
+  coupling left -5 to -9 mV of offset. The wells now sit on VDD, which does
+  not change the pair's differential gain.
+- The latch side of the coupling capacitors was zeroed at VTREF. In the
+  compare cycles the preamplifier saturates while zeroing, and the kick at
+  STEER's rise took those nodes 0.3 V below ground, where the switch
+  junctions conduct. They now zero at VCM.
+- With 0.2 pF coupling capacitors the latch side, left floating through the
+  compare cycles, gained about 3 mV a cycle at ff_hot through the latch's
+  input capacitance, which pumps charge as the latch resets and decides.
+  The capacitors are now 1 pF.
+- At ss_cold VCM is near 0.8 V and the zeroing switches had 0.1 V of
+  overdrive. The 1 pF coupling capacitors did not zero within the phase and
+  the offset moved to -3.3 mV on average. The switches are now wider.
+- A 0.1 pF capacitor on each preamplifier output, to hold its band to about
+  5 MHz and so cut the noise, left the outputs short of settled at the
+  strobe and moved the mean offset by 3 to 13 mV. It was dropped.
+- In the decision_margin bench, with the high-gain step captured, the
+  hold capacitor's charging current left a tail on OUT through the TIA's
+  input and R_H, and the captured step read 5.7 mV above the compared ones
+  at tt with the same current. A pfet follower between OUT and the
+  sampling plates removed the tail, but at ss_cold OUT rests near 0.6 V,
+  the follower's output near 1.37 V, and its current source ran out of
+  headroom at 1.62 V. The followers were dropped, and the sequencer now
+  captures the low-gain step, where the tail through R_L is eleven times
+  smaller. The held and measured steps then agree within 0.05 mV.
+- The held plate could not reach OUT's rest level from VTREF within one
+  zeroing phase, so CAPTURE now opens a cycle earlier.
+- VCM took every zeroing switch's charge from a 1 uA diode and recovered
+  over about 50 ns. Its level at the capture differed from the compare
+  cycles' by 14 mV, and the held side kept that as an offset. The diode now
+  carries 10 uA.
+- Doubling the latch's device areas cut the offset from 2.2 to 1.6 mV sigma
+  at tt, but the decision now takes 13 to 19 ns after STEER's fall (6 ns
+  before). The sequencer's flow times DECISION 25 ns after the fall.
+
+4.4 Levels
 ----------
 
-The self-test compares the comparator's input at the strobe, TRIP minus
-OUT, with VTREF minus the selected threshold. The thresholds and codes are
-placed as follows.
+The comparator measures the step itself, so only the step's spread over
+the corners and samples and the comparator's own offset and noise remain.
+The levels are placed as follows.
 
 .. list-table::
    :header-rows: 1
@@ -234,138 +389,48 @@ placed as follows.
    * - Setting
      - Value
    * - VTH_A
-     - 102 mV below VTREF
+     - 115 mV below VTREF
    * - VTH_B
-     - 235 mV below VTREF
+     - 205 mV below VTREF
    * - CODE_HIGH
      - 1
    * - CODE_LOW
      - 12
+   * - Ratio codes
+     - 12 and 10
 
-With VTH_A at 60 mV and VTH_B at 215 mV, a channel with eight of the 22 R_H
-units shorted gave a flip level of 98.7 mV at high gain and 159.1 mV at low
-gain at tt, and passed. A sample at ss_cold with a comparator offset of
--44 mV failed the (low, VTH_B) step at 215 mV, so that level was also too
-tight for a good part.
+A good part's high-gain step is 134 to 168 mV over the three corners and
+its low-gain step 148 to 183 mV (section 4.5). VTH_A lies 19 mV under the
+least of them and VTH_B 22 mV over the largest. The high-gain step follows
+the DC transimpedance, 8 to 9% above Zt at 2.6 MHz, so VTH_A corresponds to
+a high-gain transimpedance of 100.5 to 100.6 dBOhm at 2.6 MHz. With the
+comparator's offset at three sigma (about 5 mV) a part under
+100.0 dBOhm fails step 1 at every corner, and a part between 100.0 and
+101 dBOhm may go either way. That is the guard band of the transimpedance
+check.
 
-The codes stay at 1 and 12. Both gains share one window. With CODE_HIGH = 2
-the high-gain step would be 270 to 340 mV, while code 15 at low gain gives
-only 185 to 230 mV, so the window would have to grow. Code 12 puts the
-low-gain step above the high-gain one at every corner, which keeps VTH_A as
-high as the high-gain step allows.
+4.5 Margins
+-----------
 
-4.2 Spread of the test
-----------------------
+The decision_margin bench runs the four threshold steps with bench logic,
+bisects each threshold to the comparator's flip, and then runs both ratio
+steps. Its figures over 20 samples a corner are given below.
 
-The decision_margin bench runs the four steps with bench logic and then
-bisects VTH_A and VTH_B, each through its own multiplexer path, to the
-level where the decision flips. The offset below is the comparator's input
-at the strobe less the VTH_A flip level, and the tracking is TRIP at the
-strobe less OUT at rest. The table gives the ranges over 20 mismatch
-samples at each corner, both gains together.
+@@MARGIN_TABLE@@
 
-.. list-table::
-   :header-rows: 1
+4.6 Noise
+---------
 
-   * - Corner
-     - High-gain step (mV)
-     - Low-gain step (mV)
-     - Tracking (mV)
-     - Offset (mV)
-     - Offset sigma (mV)
-     - VTH_B less VTH_A flip (mV)
-   * - tt
-     - 146.3 to 157.7
-     - 162.5 to 170.5
-     - -2.8 to 4.2
-     - -39.8 to 29.3
-     - 20
-     - -2.3 to 2.3
-   * - ss_cold
-     - 155.5 to 168.3
-     - 174.5 to 183.4
-     - -9.9 to 3.3
-     - -41.3 to 36.8
-     - 21
-     - -5.3 to 6.8
-   * - ff_hot
-     - 134.1 to 143.7
-     - 148.0 to 154.9
-     - -5.4 to 8.4
-     - -39.8 to 36.8
-     - 20
-     - -2.3 to 3.8
-
-Within a corner the step itself spreads by about 0.7 dB, and the
-comparator's offset dominates the test's spread. An earlier draw of 20
-samples a corner, taken before the feedback bank was drawn, gave an offset
-sigma of 15 to 18 mV. In a scratch copy of the tt sample with -38 mV of
-offset, removing the mismatch of the cross-coupled pfets XCPP and XCPQ
-(W = 1 um, L = 0.35 um) left -9 mV, and removing that of the four input
-devices left -31 mV. The kit gives these latch pfets about 18 mV of
-threshold sigma each.
-
-Near its flip the latch does not decide by the level alone. At ff_hot,
-sample 5, repeated strobes at 110.9 mV and at 112.4 mV decided either way
-from one strobe to the next, with the levels before them, while 100 mV and
-125 mV always decided alike. The decision_margin row's bound of 8 mV allows for this band.
-
-4.3 Margin and rejection
-------------------------
-
-The table gives the least decision margin of the four steps over 20
-samples with the levels of 4.1, and the high-gain flip level of the channel
-with eight R_H units shorted (no mismatch).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Least margin, 20 samples (mV)
-     - Shorted R_H, flip level (mV)
-     - Shorted R_H, margin at VTH_A (mV)
-   * - tt
-     - 26.7
-     - 98.7
-     - -3.3
-   * - ss_cold
-     - 16.0
-     - 93.3
-     - -8.7
-   * - ff_hot
-     - 8.1
-     - 92.2
-     - -9.8
-
-The two aims conflict. Every good sample passes the 8 mV bound only with
-VTH_A at or below 102.1 mV (sample 5 at ff_hot flips at 110.1 mV), while
-failing the shorted part at tt by the same 8 mV needs 106.7 mV or more.
-VTH_A is placed at 102 mV, so the shorted part fails at every corner
-without mismatch, but at tt by less than the bound. A change to any netlist
-draws new mismatch samples, so the row can fail again without a design
-change.
-
-Over the 120 draws of both sets, the flip level lies from 45 mV below to
-43 mV above the true step. A part is therefore certain to fail only when
-its high-gain transimpedance is below about 95 dBOhm or its gain step lies
-outside about 15 to 30 dB. With the shorted R_H units and mismatch, the
-channel passed VTH_A in 20 of the 60 samples of the earlier draw. To reject
-that part and pass every good part at three sigma, the comparator's offset
-sigma must be below about 6 mV.
-
-4.4 Latch sizing
-----------------
-
-Two larger sizes of the latch pfets XCPP and XCPQ were tried in a scratch
-copy of the channel, to cut the offset that sets the guard band. At
-W = 2 um, L = 0.7 um the strobe bench still decided in 7.8 ns at tt, but 20
-samples of decision_margin at ff_hot gave an offset sigma of 22.9 mV, with
-one sample that printed no margin. At W = 4 um, L = 1 um the latch did not
-decide a one at tt within the strobe window. The pair's long input devices
-(L = 4 um) take a 2 uA tail each, so the integration phase builds little
-gain ahead of the latch. Both trials were dropped and the comparator keeps
-its sizes. A lower offset needs a preamplifier or an offset-cancelled
-latch, which is left open in signoff/pending.
+The bench's transient has no noise. The noise bench weights OUT's .noise
+density by the double sample, 4 sin^2(pi f 192 ns), and by the
+preamplifier's output pole, estimated at 15 MHz from its 200 kOhm and about
+55 fF. That gives 0.75 mV rms at tt, 0.66 mV at ss_cold and 0.84 mV at
+ff_hot. Without the pole it would be 1.53, 1.36 and 1.70 mV, since most of
+OUT's noise lies above 10 MHz. The sampling capacitors add 0.18 mV rms of
+kT/C. The bounds of the decision_margin row (5 mV, four sigma and the
+search's resolution) and of the ratio_margin row (6 mV, three sigma, the
+ratio mode's offset against the threshold mode's and the resolution) are
+derived from these figures beside the rows.
 
 5. Logic
 ========

@@ -81,9 +81,9 @@ tia_core and feedback_bank extracted and the other blocks schematic.
    * - 8
      - Both StrongARM pairs on one tail weigh their inputs by their own
        common mode, which moves the window edges.
-     - Erodes the self-test rows
-     - Each pair has its own 2 uA tail from BIAS and a linear range beyond
-       250 mV. VTH_B is placed 235 mV below VTREF (case 13).
+     - Each pair had its own tail. The comparator is now one preamplifier
+       and one latch pair behind sampling capacitors, so the threshold
+       arrives as a charge step and no second pair weighs it (case 23).
      - selftest and selftest_window at every corner, pass = 1 and
        fail_reported = 1
    * - 9
@@ -124,7 +124,7 @@ tia_core and feedback_bank extracted and the other blocks schematic.
      - No bench makes the upper threshold trip, so a comparator that never
        trips at VTH_B passes, and a step above the window is read as a pass.
      - Lets a dead upper check pass
-     - VTH_B is 235 mV below VTREF. A run with CODE_HIGH = 2 must fail the
+     - VTH_B is 205 mV below VTREF. A run with CODE_HIGH = 2 must fail the
        (high gain, VTH_B) step, held by the project's row selftest_upper.
      - selftest_upper, upper_step_failed = 1 at every corner
    * - 14

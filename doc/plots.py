@@ -158,8 +158,9 @@ def selftest_figure(runs, folder):
         raise PlotError(str(error)) from None
     time = columns["time"] * 1e6
     traces = [("v(out)", "OUT (V)"), ("v(decision)", "DECISION"), ("v(gain_hi)", "GAIN_HI"),
-              ("v(thsel)", "THSEL"), ("v(done)", "DONE"), ("v(sdo)", "SDO")]
-    figure, axes = plt.subplots(len(traces), 1, figsize=(7, 6.4), sharex=True)
+              ("v(thsel)", "THSEL"), ("v(ratio)", "RATIO"), ("v(capture)", "CAPTURE"),
+              ("v(done)", "DONE"), ("v(sdo)", "SDO")]
+    figure, axes = plt.subplots(len(traces), 1, figsize=(7, 8.0), sharex=True)
     for axis, (name, label) in zip(axes, traces):
         if name not in columns:
             raise PlotError(f"selftest.txt has no {name}")

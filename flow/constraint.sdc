@@ -27,7 +27,8 @@ set_timing_derate -late  1.05
 # ------------------------------------------------------------------
 
 set data_inputs   [get_ports {rst_n por_n start decision code_high[*] code_low[*]}]
-set channel_ports [get_ports {gain_hi test_en code[*] thsel}]
+set channel_ports [get_ports {gain_hi test_en code[*] thsel ratio}]
+set capture_port  [get_ports capture]
 set pad_ports     [get_ports {sdo done}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y $data_inputs
@@ -35,15 +36,16 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y $data_inputs
 # The channel's control inputs are kit buffers next to the block. SDO
 # and DONE also carry the route to the pad ring and the pad's input.
 set_load 0.020 $channel_ports
+set_load 0.020 $capture_port
 set_load 0.050 $pad_ports
 
 # ------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------
 
-# The SR latch decides 8 to 14 ns after the strobe at STEER's fall. The
+# The SR latch decides 13 to 19 ns after the strobe at STEER's fall. The
 # 3 ns minimum allows for a faster decision on a large step.
-set_input_delay -clock steer -clock_fall -max 15.0 [get_ports decision]
+set_input_delay -clock steer -clock_fall -max 25.0 [get_ports decision]
 set_input_delay -clock steer -clock_fall -min  3.0 [get_ports decision]
 
 # START, RST_N and POR_N change at any time. START enters through two
@@ -66,7 +68,7 @@ set_false_path -from $static_codes
 # Outputs
 # ------------------------------------------------------------------
 
-# GAIN_HI, TEST_EN, CODE and THSEL must be settled 150 ns before the
+# GAIN_HI, TEST_EN, CODE, THSEL and RATIO must be settled 150 ns before the
 # strobe at STEER's fall, so the TIA output (time constant about 30 ns)
 # settles within the half period.
 set_output_delay -clock steer -clock_fall -max 150.0 $channel_ports
@@ -76,3 +78,10 @@ set_output_delay -clock steer -clock_fall -min   0.0 $channel_ports
 # and the tester's setup time.
 set_output_delay -clock steer -max 20.0 $pad_ports
 set_output_delay -clock steer -min  0.0 $pad_ports
+
+# CAPTURE is launched on STEER's fall and must reach the comparator within
+# 15 ns of that fall, because the comparator starts zeroing about 25 ns
+# after it. The path delay replaces the default check against the next
+# fall, and the tree's insertion delay counts against it.
+set_output_delay -clock steer -clock_fall 0.0 $capture_port
+set_max_delay 15.0 -from [get_clocks steer] -to $capture_port

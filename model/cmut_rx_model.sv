@@ -3,8 +3,10 @@
 // ------------------------------------------------------------------
 
 // The model leaves out slewing and clipping beyond the specified input,
-// power-up and the regulator, the comparator's noise and metastability,
-// injector mismatch, and flicker noise below the band.
+// power-up and the regulator, the comparator's noise, metastability and
+// zeroing (what offset remains is one fixed OFFSET_V), droop of its rest
+// and held samples, CAPTURE's arrival time after STEER's fall, injector
+// mismatch, and flicker noise below the band.
 //
 // The defaults are the fit of the model bench (model/bench.py) at tt on
 // the extracted core and bank, where it put the model 0.0014 dB from the
@@ -25,7 +27,7 @@ module cmut_rx_model #(
     parameter real NOISE_CORNER_HZ = 2.376590e+06,  // density up by sqrt(2)
     parameter real OUT_REST_V      = 5.443919e-01,
     parameter real INJECT_STEP_A   = 1.0e-6,        // per code step
-    parameter real OFFSET_V        = 0.0,           // comparator input offset
+    parameter real OFFSET_V        = 0.0,           // offset left after zeroing
     parameter bit  NOISE_ON        = 1'b0,
     parameter int  SEED            = 1
 ) (
@@ -36,6 +38,8 @@ module cmut_rx_model #(
     input  wire       test_en,
     input  wire       steer,
     input  wire       thsel,
+    input  wire       ratio,
+    input  wire       capture,
     input  wire [3:0] code,
     input  real       vtref,
     input  real       vth_a,
@@ -159,11 +163,30 @@ module cmut_rx_model #(
     // Comparator and SR latch
     // ------------------------------------------------------------------
 
-    initial decision = 1'b0;
+    // OUT's step is its level at STEER's rise less its level at the fall.
+    // In ratio mode each fall with CAPTURE high holds its step as the
+    // reference, and the decision of that fall carries no meaning.
+    real rest_level, held_step;
 
-    always @(negedge steer) begin
-        if (test_en)
-            decision <= (OUT_REST_V - out) > (vtref - (thsel ? vth_b : vth_a)) + OFFSET_V;
+    initial begin
+        decision   = 1'b0;
+        rest_level = 0.0;
+        held_step  = 0.0;
+    end
+
+    always @(posedge steer)
+        rest_level <= out;
+
+    always @(negedge steer) begin : strobe
+        real out_step, reference_step;
+
+        if (test_en) begin
+            out_step       = rest_level - out;
+            reference_step = ratio ? held_step : vtref - (thsel ? vth_b : vth_a);
+            decision      <= out_step > reference_step + OFFSET_V;
+            if (ratio && capture)
+                held_step <= out_step;
+        end
     end
 
 endmodule

@@ -61,6 +61,8 @@ module tone_tb #(
         .test_en    (1'b0),
         .steer      (1'b0),
         .thsel      (1'b0),
+        .ratio      (1'b0),
+        .capture    (1'b0),
         .code       (4'd0),
         .vtref      (0.45),
         .vth_a      (0.348),

@@ -16,8 +16,11 @@ module sequencer_reset_tb;
     localparam integer     SYNC_CYCLES    = 3;
     localparam integer     START_CYCLES   = 4;
     localparam integer     CYCLE_LIMIT    = 120;
-    localparam [8:0]       RESET_VALUE    = 9'b1_0_0000_0_0_0;
-    localparam [7:0]       WORD_PASS      = 8'b1_1111_101;
+    localparam integer     OUTPUT_BITS    = 11;
+    localparam integer     WORD_BITS      = 10;
+    localparam [10:0]      RESET_VALUE    = 11'b1_0_0000_0_0_0_0_0;
+    localparam [9:0]       WORD_PASS      = 10'b1_111111_101;
+    localparam [3:0]       UPPER_CODE     = 4'd12;
 
     // ------------------------------------------------------------------
     // Bench signals
@@ -36,15 +39,17 @@ module sequencer_reset_tb;
     wire       test_en;
     wire [3:0] code;
     wire       thsel;
+    wire       ratio;
+    wire       capture;
     wire       sdo;
     wire       done;
-    wire [8:0] outputs = {gain_hi, test_en, code, thsel, sdo, done};
+    wire [10:0] outputs = {gain_hi, test_en, code, thsel, ratio, capture, sdo, done};
 
     integer unknown_outputs = 0;
     integer reset_errors    = 0;
     integer cycle;
     integer position;
-    reg [7:0] word;
+    reg [9:0] word;
 
     sequencer dut (
         .steer     (steer),
@@ -58,6 +63,8 @@ module sequencer_reset_tb;
         .test_en   (test_en),
         .code      (code),
         .thsel     (thsel),
+        .ratio     (ratio),
+        .capture   (capture),
         .sdo       (sdo),
         .done      (done)
     );
@@ -72,11 +79,18 @@ module sequencer_reset_tb;
         forever #(HALF_PERIOD_NS) steer = ~steer;
     end
 
-    // VTH_A steps see ones and VTH_B steps see zeros, latched on the falling
-    // edge like the comparator.
+    // VTH_A steps see ones and VTH_B steps see zeros. A ratio step sees
+    // ones after the lower code was captured and zeros after the upper
+    // one, latched on the falling edge like the comparator.
+    reg [3:0] held_code;
+    initial held_code = 4'd0;
+
     always @(negedge steer)
-        if (test_en === 1'b1)
-            decision <= ~thsel;
+        if (test_en === 1'b1) begin
+            if (ratio === 1'b1 && capture === 1'b1)
+                held_code <= code;
+            decision <= ratio ? (held_code < UPPER_CODE) : ~thsel;
+        end
 
     // ------------------------------------------------------------------
     // Checks
@@ -85,11 +99,11 @@ module sequencer_reset_tb;
     task count_unknown(input [8*24-1:0] when);
         integer i;
         begin
-            for (i = 0; i < 9; i = i + 1)
+            for (i = 0; i < OUTPUT_BITS; i = i + 1)
                 if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
                     unknown_outputs = unknown_outputs + 1;
-                    $display("FAIL %0s: output bit %0d of {GAIN_HI TEST_EN CODE THSEL SDO DONE} is %b at %0t",
-                             when, 8 - i, outputs[i], $time);
+                    $display("FAIL %0s: output bit %0d of {GAIN_HI TEST_EN CODE THSEL RATIO CAPTURE SDO DONE} is %b at %0t",
+                             when, OUTPUT_BITS - 1 - i, outputs[i], $time);
                 end
         end
     endtask
@@ -115,7 +129,7 @@ module sequencer_reset_tb;
     initial begin
         // An output known before any input would hide a missing reset.
         #(POWER_UP_NS / 2.0);
-        if (outputs !== 9'bx) begin
+        if (outputs !== 11'bx) begin
             reset_errors = reset_errors + 1;
             $display("FAIL outputs %b known before power-up", outputs);
         end
@@ -156,8 +170,8 @@ module sequencer_reset_tb;
             reset_errors = reset_errors + 1;
             $display("FAIL no status frame within %0d STEER cycles of START", CYCLE_LIMIT);
         end else begin
-            for (position = 7; position >= 0; position = position - 1) begin
-                if (position < 7)
+            for (position = WORD_BITS - 1; position >= 0; position = position - 1) begin
+                if (position < WORD_BITS - 1)
                     @(negedge steer);
                 count_unknown("status frame");
                 word[position] = sdo;

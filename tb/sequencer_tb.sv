@@ -11,26 +11,43 @@ module sequencer_tb;
     // Bench settings
     // ------------------------------------------------------------------
 
-    localparam real        STEER_PERIOD_NS = 384.615;
-    localparam real        SAMPLE_STEP_NS  = 1.0;
-    localparam real        VTREF_V         = 0.45;
-    localparam real        VTH_A_V         = 0.348;
-    localparam real        VTH_B_V         = 0.215;
-    localparam logic [3:0] CODE_HIGH       = 4'd1;
-    localparam logic [3:0] CODE_LOW        = 4'd12;
+    localparam real        STEER_PERIOD_NS  = 384.615;
+    localparam real        SAMPLE_STEP_NS   = 1.0;
+    localparam real        VTREF_V          = 0.45;
+    localparam real        VTH_A_V          = VTREF_V - 0.115;
+    localparam real        VTH_B_V          = VTREF_V - 0.205;
+    localparam logic [3:0] CODE_HIGH        = 4'd1;
+    localparam logic [3:0] CODE_LOW         = 4'd12;
+    localparam logic [3:0] RATIO_UPPER_CODE = 4'd12;
+    localparam logic [3:0] RATIO_LOWER_CODE = 4'd10;
 
-    localparam int STEPS          = 4;
+    localparam int STEPS          = 6;
+    localparam int FIRST_RATIO    = 4;
     localparam int STEP_CYCLES    = 12;
     localparam int WAIT_CYCLES    = 4;
+    localparam int CAPTURE_CYCLES = 3;
+    localparam int CAPTURE_OPEN   = 1;
+    localparam int CAPTURE_CLOSE  = 2;
     localparam int LOW_MIN_ONES   = 7;
     localparam int HIGH_MAX_ONES  = 1;
     localparam int RUN_CYCLES     = STEPS * STEP_CYCLES;
-    localparam int WORD_BITS      = 8;
+    localparam int WORD_BITS      = 10;
     localparam int TAIL_CYCLES    = 4;
     localparam int START_LATENCY  = 6;
-    localparam int CYCLE_LIMIT    = 2000;
+    localparam int CYCLE_LIMIT    = 3000;
 
-    localparam logic [7:0] WORD_PASS = 8'b1_1111_101;
+    localparam logic [9:0]  WORD_PASS   = 10'b1_111111_101;
+    localparam logic [10:0] RESET_VALUE = 11'b1_0_0000_0_0_0_0_0;
+
+    // Off-nominal channels, as factors on the model's fitted low-gain Zt.
+    // 1.15 and 0.85 move only the ratio steps, 1.3 also lifts the low-gain
+    // step over VTH_B.
+    localparam real ZT_LOW_FIT_OHM = 1.390801e+04;
+    localparam real ZT_LOW_RAISED  = 1.15;
+    localparam real ZT_LOW_LOWERED = 0.85;
+    localparam real ZT_LOW_FAR     = 1.3;
+
+    typedef enum int {NOMINAL, RAISED, LOWERED, FAR} channel_t;
 
     // ------------------------------------------------------------------
     // Clocks and bench controls
@@ -46,6 +63,7 @@ module sequencer_tb;
     logic       force_on    = 1'b0;
     logic       force_value = 1'b0;
     logic       gain_stuck  = 1'b0;
+    channel_t   channel     = NOMINAL;
 
     real i_in  = 0.0;
     real vtref = VTREF_V;
@@ -56,21 +74,28 @@ module sequencer_tb;
     always #(STEER_PERIOD_NS / 2.0) steer = ~steer;
 
     // ------------------------------------------------------------------
-    // Sequencer and channel model
+    // Sequencer and channel models
     // ------------------------------------------------------------------
 
     wire       gain_hi;
     wire       test_en;
     wire [3:0] code;
     wire       thsel;
+    wire       ratio;
+    wire       capture;
     wire       sdo;
     wire       done;
-    wire       model_decision;
+
+    wire       model_gain_hi = gain_hi | gain_stuck;
+    real       out_of [4];
+    wire       decision_of [4];
     real       out;
+
+    always_comb out = out_of[channel];
 
     // The forced patterns enter through this multiplexer only, never inside
     // the sequencer or the model.
-    wire decision = force_on ? force_value : model_decision;
+    wire decision = force_on ? force_value : decision_of[channel];
 
     sequencer dut (
         .steer     (steer),
@@ -84,24 +109,91 @@ module sequencer_tb;
         .test_en   (test_en),
         .code      (code),
         .thsel     (thsel),
+        .ratio     (ratio),
+        .capture   (capture),
         .sdo       (sdo),
         .done      (done)
     );
 
-    cmut_rx_model #(.STEP_S(SAMPLE_STEP_NS * 1.0e-9)) channel (
+    cmut_rx_model #(.STEP_S(SAMPLE_STEP_NS * 1.0e-9)) nominal (
         .sample_clk (sample_clk),
         .i_in       (i_in),
         .rx_en      (rx_en),
-        .gain_hi    (gain_hi | gain_stuck),
+        .gain_hi    (model_gain_hi),
         .test_en    (test_en),
         .steer      (steer),
         .thsel      (thsel),
+        .ratio      (ratio),
+        .capture    (capture),
         .code       (code),
         .vtref      (vtref),
         .vth_a      (vth_a),
         .vth_b      (vth_b),
-        .out        (out),
-        .decision   (model_decision)
+        .out        (out_of[NOMINAL]),
+        .decision   (decision_of[NOMINAL])
+    );
+
+    cmut_rx_model #(
+        .STEP_S     (SAMPLE_STEP_NS * 1.0e-9),
+        .ZT_LOW_OHM (ZT_LOW_RAISED * ZT_LOW_FIT_OHM)
+    ) raised (
+        .sample_clk (sample_clk),
+        .i_in       (i_in),
+        .rx_en      (rx_en),
+        .gain_hi    (model_gain_hi),
+        .test_en    (test_en),
+        .steer      (steer),
+        .thsel      (thsel),
+        .ratio      (ratio),
+        .capture    (capture),
+        .code       (code),
+        .vtref      (vtref),
+        .vth_a      (vth_a),
+        .vth_b      (vth_b),
+        .out        (out_of[RAISED]),
+        .decision   (decision_of[RAISED])
+    );
+
+    cmut_rx_model #(
+        .STEP_S     (SAMPLE_STEP_NS * 1.0e-9),
+        .ZT_LOW_OHM (ZT_LOW_LOWERED * ZT_LOW_FIT_OHM)
+    ) lowered (
+        .sample_clk (sample_clk),
+        .i_in       (i_in),
+        .rx_en      (rx_en),
+        .gain_hi    (model_gain_hi),
+        .test_en    (test_en),
+        .steer      (steer),
+        .thsel      (thsel),
+        .ratio      (ratio),
+        .capture    (capture),
+        .code       (code),
+        .vtref      (vtref),
+        .vth_a      (vth_a),
+        .vth_b      (vth_b),
+        .out        (out_of[LOWERED]),
+        .decision   (decision_of[LOWERED])
+    );
+
+    cmut_rx_model #(
+        .STEP_S     (SAMPLE_STEP_NS * 1.0e-9),
+        .ZT_LOW_OHM (ZT_LOW_FAR * ZT_LOW_FIT_OHM)
+    ) far (
+        .sample_clk (sample_clk),
+        .i_in       (i_in),
+        .rx_en      (rx_en),
+        .gain_hi    (model_gain_hi),
+        .test_en    (test_en),
+        .steer      (steer),
+        .thsel      (thsel),
+        .ratio      (ratio),
+        .capture    (capture),
+        .code       (code),
+        .vtref      (vtref),
+        .vth_a      (vth_a),
+        .vth_b      (vth_b),
+        .out        (out_of[FAR]),
+        .decision   (decision_of[FAR])
     );
 
     // ------------------------------------------------------------------
@@ -136,6 +228,36 @@ module sequencer_tb;
     end
 
     // ------------------------------------------------------------------
+    // OUT's step as the comparator sees it
+    // ------------------------------------------------------------------
+
+    real rest_v = 0.0;
+
+    always @(posedge steer)
+        rest_v <= out;
+
+    // ------------------------------------------------------------------
+    // CAPTURE timing
+    // ------------------------------------------------------------------
+
+    // CAPTURE may move only on STEER's fall, or in reset. Its level
+    // over each rise is checked against the step's cycle in run_sequence.
+    realtime last_fall_ns    = -1.0;
+    logic    capture_at_rise = 1'b0;
+
+    always @(negedge steer)
+        last_fall_ns = $realtime;
+
+    always @(posedge steer)
+        capture_at_rise <= capture;
+
+    always @(capture) begin
+        if (rx_en && por_n && ($realtime != last_fall_ns || steer !== 1'b0))
+            fail($sformatf("CAPTURE moved to %b at %.3f ns, away from STEER's fall (last fall %.3f ns)",
+                           capture, $realtime, last_fall_ns));
+    end
+
+    // ------------------------------------------------------------------
     // Output checks
     // ------------------------------------------------------------------
 
@@ -143,22 +265,46 @@ module sequencer_tb;
         check_bit("GAIN_HI", cycle, gain_hi, 1'b1);
         check_bit("TEST_EN", cycle, test_en, 1'b0);
         check_bit("THSEL",   cycle, thsel,   1'b0);
+        check_bit("RATIO",   cycle, ratio,   1'b0);
+        check_bit("CAPTURE", cycle, capture, 1'b0);
         if (code !== 4'd0)
             fail($sformatf("cycle %0d CODE is %0d, expected 0", cycle, code));
     endfunction
 
     function automatic void check_reset(input string when);
-        if ({gain_hi, test_en, code, thsel, sdo, done} !== 9'b1_0_0000_0_0_0)
-            fail($sformatf("%s outputs not at reset values: GAIN_HI %b TEST_EN %b CODE %b THSEL %b SDO %b DONE %b",
-                           when, gain_hi, test_en, code, thsel, sdo, done));
+        if ({gain_hi, test_en, code, thsel, ratio, capture, sdo, done} !== RESET_VALUE)
+            fail($sformatf("%s outputs %b, reset values %b (GAIN_HI TEST_EN CODE THSEL RATIO CAPTURE SDO DONE)",
+                           when, {gain_hi, test_en, code, thsel, ratio, capture, sdo, done}, RESET_VALUE));
     endfunction
 
-    // (high, VTH_A), (high, VTH_B), (low, VTH_A), (low, VTH_B)
-    function automatic void check_step(input int cycle, input int step);
-        logic [3:0] want_code = step < 2 ? code_high : code_low;
+    function automatic bit ratio_step(input int step);
+        return step >= FIRST_RATIO;
+    endfunction
+
+    // (high, VTH_A), (high, VTH_B), (low, VTH_A), (low, VTH_B), then the
+    // upper and lower ratio steps, at high gain and CODE_HIGH in cycles 0
+    // to 2 and at low gain and the ratio code after them
+    function automatic void check_step(input int cycle, input int step, input int position);
+        logic       want_gain;
+        logic [3:0] want_code;
+
+        if (!ratio_step(step)) begin
+            want_gain = step < 2;
+            want_code = step < 2 ? code_high : code_low;
+        end else if (position < CAPTURE_CYCLES) begin
+            want_gain = 1'b0;
+            want_code = step == FIRST_RATIO ? RATIO_LOWER_CODE : RATIO_UPPER_CODE;
+        end else begin
+            want_gain = 1'b1;
+            want_code = code_high;
+        end
+
         check_bit("TEST_EN", cycle, test_en, 1'b1);
-        check_bit("GAIN_HI", cycle, gain_hi, step < 2);
-        check_bit("THSEL",   cycle, thsel,   step % 2 == 1);
+        check_bit("GAIN_HI", cycle, gain_hi, want_gain);
+        check_bit("THSEL",   cycle, thsel,   !ratio_step(step) && step % 2 == 1);
+        check_bit("RATIO",   cycle, ratio,   ratio_step(step));
+        check_bit("CAPTURE over the rise", cycle, capture_at_rise,
+                  ratio_step(step) && position >= CAPTURE_OPEN && position <= CAPTURE_CLOSE);
         if (code !== want_code)
             fail($sformatf("cycle %0d CODE is %0d, expected %0d", cycle, code, want_code));
     endfunction
@@ -184,10 +330,10 @@ module sequencer_tb;
     // Reference word
     // ------------------------------------------------------------------
 
-    function automatic logic [7:0] reference_word(input int ones [STEPS]);
-        logic [3:0] pass;
+    function automatic logic [9:0] reference_word(input int ones [STEPS]);
+        logic [5:0] pass;
         for (int s = 0; s < STEPS; s++)
-            pass[3 - s] = (s % 2 == 1) ? (ones[s] <= HIGH_MAX_ONES) : (ones[s] >= LOW_MIN_ONES);
+            pass[STEPS - 1 - s] = (s % 2 == 1) ? (ones[s] <= HIGH_MAX_ONES) : (ones[s] >= LOW_MIN_ONES);
         return {&pass, pass, 3'b101};
     endfunction
 
@@ -199,32 +345,36 @@ module sequencer_tb;
     // One sequence
     // ------------------------------------------------------------------
 
-    real rest_v;
     real step_v [STEPS];
+    real held_v [STEPS];
 
     // Raises START, follows the whole sequence cycle by cycle and compares
     // the serial word with the bench's own reference. With reset_at set, RX_EN
     // drops in that cycle and the task ends after the reset checks.
-    task automatic run_sequence(input logic [7:0]            intended,
+    task automatic run_sequence(input logic [9:0]            intended,
                                 input bit                    forced = 1'b0,
                                 input logic [RUN_CYCLES-1:0] pattern = '0,
                                 input bit                    hold_start = 1'b0,
                                 input int                    reset_at = -1);
         int         ones [STEPS];
         real        level_sum [STEPS];
-        logic [7:0] expected;
-        logic [7:0] received;
+        logic [9:0] expected;
+        logic [9:0] received;
         int         latency;
         int         step;
         int         position;
+        real        out_step;
+        real        held;
         bit         reference;
 
         for (int s = 0; s < STEPS; s++) begin
             ones[s]      = 0;
             level_sum[s] = 0.0;
+            held_v[s]    = 0.0;
         end
-        expected = 8'h00;
-        received = 8'h00;
+        expected = 10'h000;
+        received = 10'h000;
+        held     = 0.0;
 
         // Ones before the first step must not be counted.
         force_on    = forced;
@@ -253,6 +403,9 @@ module sequencer_tb;
 
             if (g == reset_at) begin
                 #(STEER_PERIOD_NS / 8.0);
+                if (g < RUN_CYCLES)
+                    check_bit("CAPTURE before the reset", g, capture,
+                              ratio_step(g / STEP_CYCLES) && g % STEP_CYCLES < CAPTURE_CLOSE);
                 rx_en = 1'b0;
                 #1;
                 check_reset($sformatf("cycle %0d, RX_EN low:", g));
@@ -271,14 +424,19 @@ module sequencer_tb;
                 // stepping
                 step     = g / STEP_CYCLES;
                 position = g % STEP_CYCLES;
-                check_step(g, step);
+                check_step(g, step, position);
+                out_step = rest_v - out;
+                if (ratio_step(step) && position == CAPTURE_CLOSE) begin
+                    held         = out_step;
+                    held_v[step] = out_step;
+                end
                 if (forced) begin
                     force_value = pattern[g];
                     reference   = pattern[g];
                 end else begin
-                    reference = (rest_v - out) > threshold_gap(step);
+                    reference = out_step > (ratio_step(step) ? held : threshold_gap(step));
                     if (position >= WAIT_CYCLES)
-                        level_sum[step] += rest_v - out;
+                        level_sum[step] += out_step;
                 end
                 if (position >= WAIT_CYCLES && reference)
                     ones[step]++;
@@ -290,8 +448,9 @@ module sequencer_tb;
                 force_value = 1'b1;
                 check_idle(g);
                 check_bit("DONE", g, done, 1'b1);
-                check_bit($sformatf("SDO bit %0d", 7 - position), g, sdo, expected[7 - position]);
-                received[7 - position] = sdo;
+                check_bit($sformatf("SDO bit %0d", WORD_BITS - 1 - position), g, sdo,
+                          expected[WORD_BITS - 1 - position]);
+                received[WORD_BITS - 1 - position] = sdo;
             end else begin
                 // after the frame
                 check_idle(g);
@@ -302,10 +461,13 @@ module sequencer_tb;
 
         for (int s = 0; s < STEPS; s++)
             step_v[s] = level_sum[s] / (STEP_CYCLES - WAIT_CYCLES);
-        if (!forced)
-            $display("%s: steps %.1f %.1f %.1f %.1f mV, ones %0d %0d %0d %0d", case_name,
-                     1.0e3 * step_v[0], 1.0e3 * step_v[1], 1.0e3 * step_v[2], 1.0e3 * step_v[3],
-                     ones[0], ones[1], ones[2], ones[3]);
+        if (!forced) begin
+            $display("%s: steps %.1f %.1f %.1f %.1f %.1f %.1f mV, ones %0d %0d %0d %0d %0d %0d", case_name,
+                     1.0e3 * step_v[0], 1.0e3 * step_v[1], 1.0e3 * step_v[2],
+                     1.0e3 * step_v[3], 1.0e3 * step_v[4], 1.0e3 * step_v[5],
+                     ones[0], ones[1], ones[2], ones[3], ones[4], ones[5]);
+            $display("%s: held steps %.1f %.1f mV", case_name, 1.0e3 * held_v[4], 1.0e3 * held_v[5]);
+        end
         $display("%s: word %b, reference %b", case_name, received, expected);
 
         if (received !== expected)
@@ -327,6 +489,11 @@ module sequencer_tb;
     real upper_low_v;
 
     initial begin
+        // The off-nominal channels scale the fit that the bench copies.
+        if (nominal.ZT_LOW_OHM != ZT_LOW_FIT_OHM)
+            fail($sformatf("bench copy of ZT_LOW_OHM %g differs from the model's %g",
+                           ZT_LOW_FIT_OHM, nominal.ZT_LOW_OHM));
+
         // power-up with RX_EN already high
         rx_en = 1'b1;
         por_n = 1'b0;
@@ -336,7 +503,6 @@ module sequencer_tb;
         por_n = 1'b1;
         repeat (4) @(negedge steer);
         check_reset("after POR_N release:");
-        rest_v = out;
 
         // nominal codes
         case_name = "nominal";
@@ -346,18 +512,18 @@ module sequencer_tb;
         // codes below the window
         case_name = "CODE_HIGH 0";
         code_high = 4'd0;
-        run_sequence(8'b0_0111_101);
+        run_sequence(10'b0_011101_101);
         code_high = CODE_HIGH;
 
         case_name = "CODE_LOW 2";
         code_low = 4'd2;
-        run_sequence(8'b0_1101_101);
+        run_sequence(10'b0_110111_101);
         code_low = CODE_LOW;
 
         // codes above the window
         case_name = "CODE_HIGH 3";
         code_high = 4'd3;
-        run_sequence(8'b0_1011_101);
+        run_sequence(10'b0_101110_101);
         code_high = CODE_HIGH;
 
         // The model's low-gain transimpedance may leave even code 15 under
@@ -366,28 +532,45 @@ module sequencer_tb;
         code_low    = 4'd15;
         upper_low_v = 15.0 * unit_low_v;
         $display("%s: %.1f mV expected from the nominal low-gain step", case_name, 1.0e3 * upper_low_v);
-        run_sequence(upper_low_v > threshold_gap(3) ? 8'b0_1110_101 : WORD_PASS);
+        run_sequence(upper_low_v > threshold_gap(3) ? 10'b0_111011_101 : WORD_PASS);
         code_low = CODE_LOW;
 
-        // A gain select stuck high lifts the low-gain step far above VTH_B.
+        // A gain select stuck high lifts the low-gain steps far above VTH_B
+        // and the captured steps far above the compared one.
         case_name  = "GAIN_HI stuck high";
         gain_stuck = 1'b1;
-        run_sequence(8'b0_1110_101);
+        run_sequence(10'b0_111001_101);
         gain_stuck = 1'b0;
+
+        // gain step too small, then too large
+        case_name = "low-gain Zt x1.15";
+        channel   = RAISED;
+        run_sequence(10'b0_111101_101);
+
+        case_name = "low-gain Zt x0.85";
+        channel   = LOWERED;
+        run_sequence(10'b0_111110_101);
+
+        case_name = "low-gain Zt x1.3";
+        channel   = FAR;
+        run_sequence(10'b0_111001_101);
+        channel   = NOMINAL;
 
         // forced decisions
         case_name = "alternating";
-        run_sequence(8'b0_0000_101, 1'b1, alternating());
+        run_sequence(10'b0_000000_101, 1'b1, alternating());
 
         // 7 and 1 ones pass, 6 and 2 fail, wait-cycle ones ignored
-        case_name = "bounds 7 1 6 2";
-        run_sequence(8'b0_1100_101, 1'b1,
-                     {step_pattern(4'h0, 8'h81), step_pattern(4'hF, 8'h3F),
+        case_name = "bounds 7 1 6 2 7 1";
+        run_sequence(10'b0_110011_101, 1'b1,
+                     {step_pattern(4'hF, 8'h01), step_pattern(4'h0, 8'hFE),
+                      step_pattern(4'h0, 8'h81), step_pattern(4'hF, 8'h3F),
                       step_pattern(4'hF, 8'h80), step_pattern(4'h0, 8'h7F)});
 
-        case_name = "bounds 6 2 7 1";
-        run_sequence(8'b0_0011_101, 1'b1,
-                     {step_pattern(4'hF, 8'h01), step_pattern(4'hF, 8'hFE),
+        case_name = "bounds 6 2 7 1 6 2";
+        run_sequence(10'b0_001100_101, 1'b1,
+                     {step_pattern(4'h0, 8'h18), step_pattern(4'hF, 8'h3F),
+                      step_pattern(4'hF, 8'h01), step_pattern(4'hF, 8'hFE),
                       step_pattern(4'h0, 8'h42), step_pattern(4'hF, 8'hFC)});
 
         // START held high
@@ -410,6 +593,14 @@ module sequencer_tb;
         repeat (4) @(negedge steer);
         check_reset("after RX_EN release:");
         case_name = "after reset while stepping";
+        run_sequence(WORD_PASS);
+
+        // RX_EN low with CAPTURE high
+        case_name = "reset while capturing";
+        run_sequence(WORD_PASS, 1'b0, '0, 1'b0, FIRST_RATIO * STEP_CYCLES + CAPTURE_OPEN);
+        repeat (4) @(negedge steer);
+        check_reset("after RX_EN release:");
+        case_name = "after reset while capturing";
         run_sequence(WORD_PASS);
 
         // RX_EN low while the word is shifted out

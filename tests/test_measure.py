@@ -411,35 +411,42 @@ def test_settle_post_fails_on_a_bad_record(tmp_path, monkeypatch, damage):
 # Status word
 # ------------------------------------------------------------------
 
-@pytest.mark.parametrize("bits", [[1, 1, 1, 1, 1, 1, 0, 1], [0, 1, 0, 1, 1, 1, 0, 1], [0, 0, 1, 1, 0, 1, 0, 1]])
+@pytest.mark.parametrize("bits", [[1, 1, 1, 1, 1, 1, 1, 1, 0, 1], [0, 1, 0, 1, 1, 1, 1, 1, 0, 1],
+                                  [0, 1, 1, 1, 1, 1, 0, 1, 0, 1], [0, 0, 1, 1, 0, 1, 1, 1, 0, 1]])
 def test_status_word_reads_the_frame(bits):
     time, clock, done, sdo = frame_waveforms(bits)
     assert measure.status_word(time, clock, done, sdo, 0.9) == bits
 
 
 def test_status_word_value_is_msb_first():
-    assert measure.word_value([1, 0, 0, 0, 0, 1, 0, 1]) == 0x85
-    assert measure.word_value([0, 0, 0, 0, 1, 1, 0, 1]) == 0x0D
+    assert measure.word_value([1, 0, 0, 0, 0, 0, 0, 1, 0, 1]) == 0x205
+    assert measure.word_value([0, 0, 0, 0, 0, 0, 1, 1, 0, 1]) == 0x00D
 
 
 def test_status_word_refuses_a_bad_frame():
-    time, clock, done, sdo = frame_waveforms([1, 1, 1, 1, 1, 1, 1, 1])
+    time, clock, done, sdo = frame_waveforms([1, 1, 1, 1, 1, 1, 1, 1, 1, 1])
     with pytest.raises(measure.MeasureError):
         measure.status_word(time, clock, done, sdo, 0.9)
 
 
-def test_status_word_refuses_a_short_frame():
-    time, clock, done, sdo = frame_waveforms([1, 1, 1, 1, 1, 0, 1])
+@pytest.mark.parametrize("bits", [[1, 1, 1, 1, 1, 1, 1, 0, 1], [1, 1, 1, 1, 1, 1, 0, 1]])
+def test_status_word_refuses_a_short_frame(bits):
+    time, clock, done, sdo = frame_waveforms(bits)
     with pytest.raises(measure.MeasureError):
         measure.status_word(time, clock, done, sdo, 0.9)
 
 
 def test_status_post_reports_pass_and_fail(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for bits, mode, name, expected in [([1, 1, 1, 1, 1, 1, 0, 1], "pass", "pass", 1),
-                                       ([0, 0, 1, 1, 1, 1, 0, 1], "fail", "fail_reported", 1),
-                                       ([0, 1, 0, 1, 1, 1, 0, 1], "upper", "upper_step_failed", 1),
-                                       ([1, 1, 1, 1, 1, 1, 0, 1], "upper", "upper_step_failed", 0)]:
+    for bits, mode, name, expected in [([1, 1, 1, 1, 1, 1, 1, 1, 0, 1], "pass", "pass", 1),
+                                       ([0, 0, 1, 1, 1, 1, 1, 1, 0, 1], "fail", "fail_reported", 1),
+                                       ([0, 1, 0, 1, 1, 1, 1, 1, 0, 1], "upper", "upper_step_failed", 1),
+                                       ([0, 1, 1, 1, 1, 1, 0, 1, 0, 1], "upper", "upper_step_failed", 0),
+                                       ([1, 1, 1, 1, 1, 1, 1, 1, 0, 1], "upper", "upper_step_failed", 0),
+                                       ([0, 1, 1, 1, 1, 0, 1, 1, 0, 1], "ratio", "ratio_failed", 1),
+                                       ([0, 1, 1, 1, 1, 1, 0, 1, 0, 1], "ratio", "ratio_failed", 1),
+                                       ([1, 1, 1, 1, 1, 1, 1, 1, 0, 1], "ratio", "ratio_failed", 0),
+                                       ([0, 0, 1, 1, 1, 1, 1, 1, 0, 1], "ratio", "ratio_failed", 0)]:
         time, clock, done, sdo = frame_waveforms(bits)
         write_table(tmp_path / "selftest.txt", ["time", "v(steer)", "v(done)", "v(sdo)"], [time, clock, done, sdo])
         assert measure.main(["status", mode, "0.9"]) == 0

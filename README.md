@@ -29,10 +29,10 @@ The signal and control paths are shown below.
  TEST_EN          (or DUMP)      ▲   CMUT element            │     250 kOhm || 150 fF
                                  └──── feedback_bank ◄────────┤
                                          ▲ GAIN_HI            ▼
- VTH_A, VTH_B, VTREF, THSEL, STEER ────────────────────► comparator ─► DECISION
+ VTH_A, VTH_B, VTREF, THSEL, RATIO, CAPTURE, STEER ───► comparator ─► DECISION
                                                                           │
  RST_N, POR_N, START, CODE_HIGH, CODE_LOW ─► sequencer ◄───────────────────┘
-                                 ─► GAIN_HI, TEST_EN, CODE, THSEL, SDO, DONE
+                 ─► GAIN_HI, TEST_EN, CODE, THSEL, RATIO, CAPTURE, SDO, DONE
 ```
 
 The blocks are listed in the table below.
@@ -43,9 +43,9 @@ The blocks are listed in the table below.
 | feedback_bank | circuits/feedback_bank.spice | 22 res_high_po units for R_H (156 kOhm) and a low-gain leg behind a transmission gate at IN |
 | replica_regulator | circuits/replica_regulator.spice | Replica finger, filtered reference, five-transistor OTA, pfet pass device, 20 pF, rail damper, start-up window, self-test bias |
 | test_injector | circuits/test_injector.spice | Fifteen cascoded 1.0 uA pfet units in four bits, steered into IN or DUMP |
-| comparator | circuits/comparator.spice | Trip reference, threshold multiplexer, StrongARM latch with two pfet pairs, NOR SR latch |
+| comparator | circuits/comparator.spice | Double-sampling front end with a held reference plate, auto-zeroed preamplifier, StrongARM latch, NOR SR latch |
 | cmut_rx | circuits/cmut_rx.spice | Top level with estimated wire loads between blocks |
-| sequencer | rtl/sequencer.sv | Four-step self-test, decision counts and status word, co-simulated through d_cosim and Verilator |
+| sequencer | rtl/sequencer.sv | Six-step self-test (four threshold steps, two gain-ratio steps), decision counts and status word, co-simulated through d_cosim and Verilator |
 
 ## 2. Ports
 
@@ -59,10 +59,12 @@ The ports of cmut_rx are listed below. Digital inputs swing from 0 to VDD.
 | IREF | analog in | 10 uA reference current into the block |
 | RX_EN | digital in | 1 enables the channel, 0 powers it down |
 | GAIN_HI | digital in | 1 selects the high-gain setting |
-| TEST_EN | digital in | 1 enables the injector, the trip reference and the comparator |
+| TEST_EN | digital in | 1 enables the injector and the comparator, and connects OUT to the comparator |
 | CODE3 to CODE0 | digital in | Injector code, 1.0 uA a step |
-| STEER | digital in | 2.6 MHz clock, high injects into IN, its falling edge strobes the comparator |
+| STEER | digital in | 2.6 MHz clock, high injects into IN. OUT at rest is sampled at its rise and the comparator decides at its fall |
 | THSEL | digital in | 0 selects VTH_A, 1 selects VTH_B |
+| RATIO | digital in | 1 compares OUT's step with the held step instead of a threshold |
+| CAPTURE | digital in | With RATIO, 1 makes the comparator track OUT's step and hold it at STEER's fall |
 | VTH_A, VTH_B, VTREF | analog in | Self-test thresholds and their reference |
 | DECISION | digital out | Comparator decision, held by the SR latch |
 

@@ -167,38 +167,51 @@ values as soon as either is low.
 
 A self-test starts on a rising edge of START with STEER running, RX_EN high
 and the channel settled. A START that is already high when reset ends does
-not start one. The sequencer runs the four steps below, each of 12 STEER
-cycles. It waits 4 cycles for the output to settle and counts DECISION in
-the next 8.
+not start one. The sequencer runs the six steps below, each of 12 STEER
+cycles. It counts DECISION in cycles 4 to 11 of each step, eight decisions.
 
-| Step | GAIN_HI | CODE | THSEL | Passes with |
-|---|---|---|---|---|
-| 1 | 1 | CODE_HIGH | 0 (VTH_A) | at least 7 ones |
-| 2 | 1 | CODE_HIGH | 1 (VTH_B) | at most 1 one |
-| 3 | 0 | CODE_LOW | 0 (VTH_A) | at least 7 ones |
-| 4 | 0 | CODE_LOW | 1 (VTH_B) | at most 1 one |
+| Step | GAIN_HI | CODE | THSEL | RATIO | Passes with |
+|---|---|---|---|---|---|
+| 1 | 1 | CODE_HIGH | 0 (VTH_A) | 0 | at least 7 ones |
+| 2 | 1 | CODE_HIGH | 1 (VTH_B) | 0 | at most 1 one |
+| 3 | 0 | CODE_LOW | 0 (VTH_A) | 0 | at least 7 ones |
+| 4 | 0 | CODE_LOW | 1 (VTH_B) | 0 | at most 1 one |
+| 5 | 0 in cycles 0 to 2, then 1 | 10, then CODE_HIGH | 0 | 1 | at least 7 ones |
+| 6 | 0 in cycles 0 to 2, then 1 | 12, then CODE_HIGH | 0 | 1 | at most 1 one |
 
 While STEER is high the injector steers CODE times 1.0 uA into IN, and OUT
-steps down by that current times the transimpedance. The comparator
-compares the step with VTREF minus the selected threshold on STEER's
-falling edge, and the injector releases its current 30 ns or more later.
-The sequencer reads DECISION on the next rising edge. With CODE_HIGH = 1
-and CODE_LOW = 12 a good part gives steps of about 150 mV at both gains,
-between VTH_A and VTH_B.
+steps down by that current times the transimpedance. The comparator takes
+OUT at rest until STEER rises and decides on STEER's fall, so it measures
+the step itself and not OUT's level. The injector releases its current
+19 ns or more after the decision. The sequencer reads DECISION on the next
+rising edge.
 
-After the fourth step DONE rises for 8 cycles and the status word below is
+In steps 1 to 4 the step is compared with VTREF minus the selected
+threshold. DECISION is 1 when the step is the larger. A good part's steps
+lie between VTH_A and VTH_B at both gains, so steps 1 to 4 check each
+transimpedance against a window.
+
+Steps 5 and 6 check the gain step by ratio, so neither the resistors' sheet
+value nor the injector's scale enters. CAPTURE is high from the fall in
+cycle 0 to the fall in cycle 2, and the comparator holds the low-gain step
+at code 10 (step 5) or 12 (step 6) of cycle 2. From cycle 3 on the gain is
+high, and the high-gain step at CODE_HIGH = 1 must exceed the held step at
+code 10 and stay below the one at code 12. A good part's DC ratio of the
+two transimpedances thus lies between 10 and 12. The part's own DC ratio
+is 10.9 to 11.1 (20.8 to 20.9 dB) over the corners, and its step at
+2.6 MHz is 0.7 dB lower, so the check passes steps of about 19.3 to
+20.9 dB at 2.6 MHz. The capture runs at low gain because the current that
+the hold capacitor draws leaves a tail on OUT through R_H, which at high
+gain made the held step read 5.7 mV large.
+
+After the sixth step DONE rises for 10 cycles and the status word below is
 shifted out on SDO, MSB first, one bit a cycle, changing on STEER's rising
 edge. The first step begins two to three cycles after START rises, and DONE
-falls 22.4 us (58 cycles) after it. A good part reports 11111101.
+falls 32.3 us (84 cycles) after it. A good part reports 1111111101.
 
-| Bit | 7 | 6 | 5 | 4 | 3 | 2 to 0 |
-|---|---|---|---|---|---|---|
-| Content | pass | step 1 | step 2 | step 3 | step 4 | frame 101 |
-
-The comparator's offset, about 20 mV sigma, sets how far a part must be off
-to fail for certain. A part fails every time only when its high-gain
-transimpedance is below about 95 dBOhm or its gain step lies outside about
-15 to 30 dB.
+| Bit | 9 | 8 | 7 | 6 | 5 | 4 | 3 | 2 to 0 |
+|---|---|---|---|---|---|---|---|---|
+| Content | pass | step 1 | step 2 | step 3 | step 4 | step 5 | step 6 | frame 101 |
 
 ## 8. Typical characteristics
 
