@@ -115,86 +115,33 @@ module sequencer_tb;
         .done      (done)
     );
 
-    cmut_rx_model #(.STEP_S(SAMPLE_STEP_NS * 1.0e-9)) nominal (
-        .sample_clk (sample_clk),
-        .i_in       (i_in),
-        .rx_en      (rx_en),
-        .gain_hi    (model_gain_hi),
-        .test_en    (test_en),
-        .steer      (steer),
-        .thsel      (thsel),
-        .ratio      (ratio),
-        .capture    (capture),
-        .code       (code),
-        .vtref      (vtref),
-        .vth_a      (vth_a),
-        .vth_b      (vth_b),
-        .out        (out_of[NOMINAL]),
-        .decision   (decision_of[NOMINAL])
-    );
+    // One model a channel of channel_t, the nominal one first
+    for (genvar index = 0; index < 4; index++) begin : channels
+        localparam real ZT_LOW_FACTOR = index == RAISED  ? ZT_LOW_RAISED  :
+                                        index == LOWERED ? ZT_LOW_LOWERED :
+                                        index == FAR     ? ZT_LOW_FAR     : 1.0;
 
-    cmut_rx_model #(
-        .STEP_S     (SAMPLE_STEP_NS * 1.0e-9),
-        .ZT_LOW_OHM (ZT_LOW_RAISED * ZT_LOW_FIT_OHM)
-    ) raised (
-        .sample_clk (sample_clk),
-        .i_in       (i_in),
-        .rx_en      (rx_en),
-        .gain_hi    (model_gain_hi),
-        .test_en    (test_en),
-        .steer      (steer),
-        .thsel      (thsel),
-        .ratio      (ratio),
-        .capture    (capture),
-        .code       (code),
-        .vtref      (vtref),
-        .vth_a      (vth_a),
-        .vth_b      (vth_b),
-        .out        (out_of[RAISED]),
-        .decision   (decision_of[RAISED])
-    );
-
-    cmut_rx_model #(
-        .STEP_S     (SAMPLE_STEP_NS * 1.0e-9),
-        .ZT_LOW_OHM (ZT_LOW_LOWERED * ZT_LOW_FIT_OHM)
-    ) lowered (
-        .sample_clk (sample_clk),
-        .i_in       (i_in),
-        .rx_en      (rx_en),
-        .gain_hi    (model_gain_hi),
-        .test_en    (test_en),
-        .steer      (steer),
-        .thsel      (thsel),
-        .ratio      (ratio),
-        .capture    (capture),
-        .code       (code),
-        .vtref      (vtref),
-        .vth_a      (vth_a),
-        .vth_b      (vth_b),
-        .out        (out_of[LOWERED]),
-        .decision   (decision_of[LOWERED])
-    );
-
-    cmut_rx_model #(
-        .STEP_S     (SAMPLE_STEP_NS * 1.0e-9),
-        .ZT_LOW_OHM (ZT_LOW_FAR * ZT_LOW_FIT_OHM)
-    ) far (
-        .sample_clk (sample_clk),
-        .i_in       (i_in),
-        .rx_en      (rx_en),
-        .gain_hi    (model_gain_hi),
-        .test_en    (test_en),
-        .steer      (steer),
-        .thsel      (thsel),
-        .ratio      (ratio),
-        .capture    (capture),
-        .code       (code),
-        .vtref      (vtref),
-        .vth_a      (vth_a),
-        .vth_b      (vth_b),
-        .out        (out_of[FAR]),
-        .decision   (decision_of[FAR])
-    );
+        cmut_rx_model #(
+            .STEP_S     (SAMPLE_STEP_NS * 1.0e-9),
+            .ZT_LOW_OHM (ZT_LOW_FACTOR * ZT_LOW_FIT_OHM)
+        ) channel (
+            .sample_clk (sample_clk),
+            .i_in       (i_in),
+            .rx_en      (rx_en),
+            .gain_hi    (model_gain_hi),
+            .test_en    (test_en),
+            .steer      (steer),
+            .thsel      (thsel),
+            .ratio      (ratio),
+            .capture    (capture),
+            .code       (code),
+            .vtref      (vtref),
+            .vth_a      (vth_a),
+            .vth_b      (vth_b),
+            .out        (out_of[index]),
+            .decision   (decision_of[index])
+        );
+    end
 
     // ------------------------------------------------------------------
     // Failure count and watchdog
@@ -490,9 +437,9 @@ module sequencer_tb;
 
     initial begin
         // The off-nominal channels scale the fit that the bench copies.
-        if (nominal.ZT_LOW_OHM != ZT_LOW_FIT_OHM)
+        if (channels[NOMINAL].channel.ZT_LOW_OHM != ZT_LOW_FIT_OHM)
             fail($sformatf("bench copy of ZT_LOW_OHM %g differs from the model's %g",
-                           ZT_LOW_FIT_OHM, nominal.ZT_LOW_OHM));
+                           ZT_LOW_FIT_OHM, channels[NOMINAL].channel.ZT_LOW_OHM));
 
         // power-up with RX_EN already high
         rx_en = 1'b1;
