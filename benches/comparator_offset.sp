@@ -59,7 +59,6 @@ let step_mv = 150
 let window = 24
 let searches = 8
 let first_search = 3
-let capture_strobe = 13
 let first_ratio = 15
 let strobes = first_ratio + searches - 1
 let stop_total = (strobes + 0.5) * period

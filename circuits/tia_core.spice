@@ -8,9 +8,8 @@
 * Fingers
 * ------------------------------------------------------------------
 
-* The regulator's replica and the comparator's trip reference each copy
-* one whole finger. A change of W or L must be made there too, or the
-* core current no longer tracks IREF and TRIP no longer tracks OUT.
+* The regulator's replica copies one whole finger. A change of W or L
+* must be made there too, or the core current no longer tracks IREF.
 *
 * The pfet wells sit on VNW, VDD filtered in the regulator. The body effect
 * lifts VREG above the trip point, which the low-gain swing needs, while the

@@ -362,3 +362,71 @@ the three corners in CI. The least margins are 26.7 mV at tt, 16.0 mV at
 ss_cold and 8.1 mV at ff_hot (sample 5), against a bound of 8 mV. The
 ff_hot margin is met by 0.1 mV, and a netlist change draws new samples, so
 that row can fail again without a design change to the self-test path.
+
+5. Defect coverage
+==================
+
+``make coverage`` runs coverage/cmut_rx_coverage.toml, which plants each
+defect of tests/defects/ in a copy of the channel (schematic and layout
+script alike where the block is drawn) and runs the whole self-test with
+the co-simulated sequencer at tt, ss_cold and ff_hot, without mismatch. A
+defect is caught where the status word reports fail. The run on this
+revision took 12 minutes on 8 cores, with ``make datasheet`` running beside
+it, and gave the table below. The status word is given in decimal; a good
+part reports 1021.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Defect
+     - What it moves
+     - tt
+     - ss_cold
+     - ff_hot
+     - Steps that fail
+   * - Seven of 22 R_H units shorted
+     - Zt 100.1 dBOhm at tt, 99.3 at ff_hot, step 17.6 dB
+     - caught (237)
+     - caught (237)
+     - caught (237)
+     - high gain against VTH_A, ratio at code 10
+   * - Low-gain leg at 3 units
+     - step 17.7 dB
+     - caught (461)
+     - caught (461)
+     - caught (493)
+     - low gain against VTH_B (not at ff_hot), ratio at code 10
+   * - Low-gain gate never closing
+     - no gain step
+     - caught (437)
+     - caught (437)
+     - caught (437)
+     - low gain against VTH_A, ratio at code 12
+   * - Injector bit 0 dead
+     - code 1 injects nothing
+     - caught (237)
+     - caught (237)
+     - caught (237)
+     - high gain against VTH_A, ratio at code 10
+   * - Four of 16 core fingers open
+     - A down by a quarter, Zt +0.1 dB, noise 0.90 nArms at tt
+     - missed (1021)
+     - missed (1021)
+     - missed (1021)
+     - none
+   * - Rail damper's shunt dead
+     - VREG impedance 674 Ohm at tt, noise falls to 0.79 nArms
+     - missed (1021)
+     - missed (1021)
+     - missed (1021)
+     - none
+
+The self-test compares settled steps, the injected current times the DC
+transimpedance. Four open fingers lower the loop gain but leave that
+product within 0.1 dB, and a dead damper softens the rail in the signal
+band without moving the DC step, so neither is seen. Both would need a
+second strobe early in the STEER-high phase, where the step's rise is set
+by the loop, which is not built. The two misses stay in this table as the
+test's coverage. With the gate never closing, code 12 at high gain drives
+OUT into its rail. The (low gain, VTH_A) step then fails rather than the
+(low gain, VTH_B) step, and the ratio step at code 12 fails too.

@@ -399,9 +399,9 @@ The levels are placed as follows.
    * - Ratio codes
      - 12 and 10
 
-A good part's high-gain step is 134 to 168 mV over the three corners and
-its low-gain step 148 to 183 mV (section 4.5). VTH_A lies 19 mV under the
-least of them and VTH_B 22 mV over the largest. The high-gain step follows
+A good part's high-gain step is 136 to 170 mV over the three corners and
+20 samples a corner, and its low-gain step 147 to 183 mV (section 4.5).
+VTH_A lies 21 mV under the least of them and VTH_B 22 mV over the largest. The high-gain step follows
 the DC transimpedance, 8 to 9% above Zt at 2.6 MHz, so VTH_A corresponds to
 a high-gain transimpedance of 100.5 to 100.6 dBOhm at 2.6 MHz. With the
 comparator's offset at three sigma (about 5 mV) a part under
@@ -416,7 +416,59 @@ The decision_margin bench runs the four threshold steps with bench logic,
 bisects each threshold to the comparator's flip, and then runs both ratio
 steps. Its figures over 20 samples a corner are given below.
 
-@@MARGIN_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (mV unless named)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - High-gain step, code 1
+     - 148.6 to 159.1
+     - 158.1 to 170.3
+     - 136.2 to 145.0
+   * - Low-gain step, code 12
+     - 161.0 to 169.9
+     - 172.8 to 182.8
+     - 146.6 to 154.4
+   * - Low-gain step, code 10 (held)
+     - 133.9 to 141.8
+     - 143.7 to 152.7
+     - 122.1 to 128.9
+   * - Offset found by the high-gain search
+     - -2.3 to 2.3
+     - -3.8 to 2.3
+     - -3.8 to 3.8
+   * - Least margin of the four threshold steps
+     - 32.8
+     - 23.6
+     - 20.4
+   * - Least margin, ratio step at code 10
+     - 10.3
+     - 9.5
+     - 8.85
+   * - Least margin, ratio step at code 12
+     - 6.9
+     - 7.2
+     - 4.3
+   * - DC gain ratio from the ratio steps (dB)
+     - 20.57 to 21.15
+     - 20.49 to 21.10
+     - 20.63 to 21.18
+
+The threshold steps keep 20 mV or more at every corner, so their row holds
+with a wide margin over its 5 mV bound. The ratio steps are narrower by
+construction. Their window of 10 to 12 in DC ratio is 0.8 dB each side of
+the part's own 20.8 to 20.9 dB, about 12 to 14 mV of step at tt, and their
+spread, 2.7 to 3.1 mV sigma, comes mostly from the single injector unit of
+CODE_HIGH = 1 (the high-gain step spreads by 2.0 to 2.8 mV sigma) and the
+comparator's offset. The step at code 10 misses its 9 mV bound by 0.15 mV
+at ff_hot sample 13, and the step at code 12 meets its 4 mV bound by 0.3 mV
+at ff_hot sample 8, which is held only by the draw. A wider margin needs a
+high-gain code of more units, such as 2 against 20 and 24, which the 4-bit
+injector does not reach, or a smaller offset in the ratio mode, whose
+systematic part (1.1 to 5.6 mV above the threshold mode) is not yet
+explained.
 
 4.6 Noise
 ---------
@@ -427,10 +479,11 @@ preamplifier's output pole, estimated at 15 MHz from its 200 kOhm and about
 55 fF. That gives 0.75 mV rms at tt, 0.66 mV at ss_cold and 0.84 mV at
 ff_hot. Without the pole it would be 1.53, 1.36 and 1.70 mV, since most of
 OUT's noise lies above 10 MHz. The sampling capacitors add 0.18 mV rms of
-kT/C. The bounds of the decision_margin row (5 mV, four sigma and the
-search's resolution) and of the ratio_margin row (6 mV, three sigma, the
-ratio mode's offset against the threshold mode's and the resolution) are
-derived from these figures beside the rows.
+kT/C. The bound of the decision_margin row (5 mV) is four sigma of it and
+the search's resolution. The bounds of the two ratio rows (9 and 4 mV) are
+three sigma, the resolution and, for the step at code 10, the ratio mode's
+offset above the threshold mode's, which the bench cannot see. Each
+derivation stands beside its row.
 
 5. Logic
 ========

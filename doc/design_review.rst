@@ -145,8 +145,8 @@ tia_core and feedback_bank extracted and the other blocks schematic.
      - The comparator evaluates on the falling edge of STEER itself, and the
        injector steers its current away only after a current-starved delay
        of about 40 ns. The project's row strobe_order holds the gap.
-     - strobe, decision_ns = 6.1, release_ns = 41.7,
-       strobe_margin_ns = 35.6 (30.0 at ff_hot)
+     - strobe, strobe_margin_ns = 28.3 (20.5 at ff_hot, where the
+       offset-cancelled comparator decides in about 18 ns)
 
 2. Findings on the first channel
 ================================
@@ -187,16 +187,14 @@ doc/corners.rst and the README.
    * - 18
      - The self-test passed R_H from about 60 to 215 kOhm, so a part with
        eight of 22 R_H units shorted passed.
-     - VTH_A and VTH_B placed from the measured spread of the steps, the
-       comparator's offset and the trip reference's tracking (design
-       notes, 4). The project row decision_margin holds the least margin
-       of the four steps with 20 mismatch samples a corner, and the planted
-       fault fault_circuit (the injector's bit-0 gates wired to CODE1) must
-       fail it. The comparator's offset, about 20 mV sigma, still lets the
-       shorted part pass in some mismatch samples, and that is listed in
-       signoff/pending.
-     - decision_margin, margin_mv = 26.7 worst of 20 samples (16.0 at
-       ss_cold, 8.1 at ff_hot); fault_circuit caught
+     - The comparator now measures OUT's step with its offset cancelled
+       (case 23), VTH_A and VTH_B sit 115 and 205 mV below VTREF, 19 mV
+       and more outside the good steps, and the gain step is checked by
+       ratio (case 24). The project row decision_margin holds the least
+       margin of the four threshold steps with 20 mismatch samples a
+       corner.
+     - decision_margin, margin_mv = 32.8 worst of 20 samples (23.6 at
+       ss_cold, 20.4 at ff_hot); ``make coverage`` for the shorted units
    * - 19
      - The regulator's stability row read the first unity crossing of the
        OTA loop and the damper together.
@@ -233,7 +231,55 @@ doc/corners.rst and the README.
      - The lock was copied again.
      - ``signoff lock`` in CI
 
-3. Checked and left as planned
+3. Findings on the self-test
+============================
+
+A review of the whole design found the three faults below in the
+self-test. The table gives each with the repair as built and the bench or
+run that covers it, with figures from the sign-off run of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Finding
+     - Repair as built
+     - Covered by, figure
+   * - 23
+     - The comparator's offset, about 20 mV sigma, came from the latch
+       pfets behind a gain of 1.4, so the thresholds could not close in and
+       a good ff_hot part failed one sample in ten.
+     - Correlated double sampling on STEER's phases into an auto-zeroed
+       preamplifier with output offset storage ahead of the latch. The trip
+       reference and its tracking error are gone (design notes, 4.2 and
+       4.3).
+     - comparator_offset, project row comparator_offset (at most 12 mV,
+       20 samples a corner), 7.6 mV worst (3.5 at ss_cold, 6.1 at
+       ff_hot), 1.4 to 1.9 mV sigma
+   * - 24
+     - Each gain was checked against one absolute window, so only gain
+       steps outside about 15 to 30 dB failed, and a loss of high-gain
+       transimpedance at 2.6 MHz was not seen.
+     - Two ratio steps hold the low-gain step at codes 10 and 12 and
+       compare the high-gain step at CODE_HIGH = 1 with it, so the check
+       does not depend on R_H's sheet value or the injector's scale. The
+       capture runs at low gain because the hold capacitor's charging
+       current left a tail on OUT through R_H. A second strobe early in
+       the STEER-high phase, for defects that only slow the step, was not
+       built.
+     - decision_margin, project rows ratio_lower_margin (8.85 mV against
+       9 at ff_hot, open in signoff/pending) and ratio_upper_margin
+       (4.3 mV against 4 at ff_hot); ``make coverage``
+   * - 25
+     - With TEST_EN high VNW fell 58 mV at ff_hot through the leakage of
+       the injector's cascode gate driver XKGP (L = 0.15 um) into the
+       2.8 MOhm well filter.
+     - XKGP is 0.5 um long (design notes, 2.8).
+     - well_bias, project row vnw_test_shift (at most 5 mV), 0.016 mV
+       (0.21 at ff_hot)
+
+4. Checked and left as planned
 ==============================
 
 The reviewers found the supply current, the TIA phase margin, flicker

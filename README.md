@@ -82,49 +82,59 @@ are the worst of 20 mismatch samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Transimpedance at 2.6 MHz, high gain (dBOhm) | at least 100 | 103.01 | 103.60 | 102.23 |
+| Transimpedance at 2.6 MHz, high gain (dBOhm) | at least 100 | 103.00 | 103.60 | 102.23 |
 | Flatness, 1.3 to 3.9 MHz (dB) | at most 3 | 1.31 | 1.44 | 1.22 |
-| Gain step at 2.6 MHz (dB) | 19 to 21 | 20.14 | 20.02 | 20.23 |
+| Gain step at 2.6 MHz (dB) | 19 to 21 | 20.14 | 20.01 | 20.22 |
 | Input-referred noise, 1.3 to 3.9 MHz (nArms) | at most 1.2 (0.9 stretch) | 0.87 | 0.76 | 1.02 |
-| THD at low gain, 30 uApp (dB) | at most -40 | -65.0 | -69.2 | -61.4 |
+| THD at low gain, 30 uApp (dB) | at most -40 | -65.0 | -69.2 | -61.5 |
 | Injected current error (%) | at most 10 | 5.9 | 7.3 | 5.0 |
 | Supply current, high gain, test off (mA) | at most 0.55 (0.22 stretch) | 0.251 | | |
-| Whole channel in transient, Zt (dBOhm) | at least 100 | 103.01 | | |
+| Whole channel in transient, Zt (dBOhm) | at least 100 | 103.00 | | |
 | Self-test reports pass | 1 | 1 | 1 | 1 |
 | Self-test reports fail for CODE_HIGH = 0 | 1 | 1 | 1 | 1 |
-| TIA phase margin, worst gain (deg) | at least 45 | 66.0 | 65.8 | 66.8 |
-| Regulator phase margin, worst loop and crossing (deg) | at least 45 | 50.4 | 52.2 | 49.4 |
+| TIA phase margin, worst gain (deg) | at least 45 | 66.6 | 66.5 | 67.4 |
+| Regulator phase margin, worst loop and crossing (deg) | at least 45 | 50.3 | 52.0 | 49.3 |
 | Settling from power-up and RX_EN (us) | at most 20 | 3.0 | 6.1 | 2.7 |
 | Upper-threshold step fails for CODE_HIGH = 2 (project row) | 1 | 1 | 1 | 1 |
 | VREG impedance, 1.3 to 3.9 MHz (Ohm, project row) | at most 130 | 59 | 53 | 66 |
-| VDD to OUT, 1.3 to 3.9 MHz (dB, project row) | at most -30 | -41.6 | -32.7 | -42.5 |
-| Injector release after the decision (ns, project row) | at least 10 | 35.6 | 43.7 | 30.0 |
-| Least self-test decision margin (mV, project row) | at least 8 | 26.7 | 16.0 | 8.1 |
-| Model against transistors, Zt at 2.6 MHz (dB) | at most 0.5 | 0.0014 | 0.0013 | 0.0015 |
-| Model's own gain step at 2.6 MHz (dB, project row) | 19 to 21 | 20.14 | 20.02 | 20.23 |
+| VDD to OUT, 1.3 to 3.9 MHz (dB, project row) | at most -30 | -42.0 | -32.8 | -42.9 |
+| Injector release after the decision (ns, project row) | at least 10 | 28.3 | 36.9 | 20.5 |
+| VNW move from receive to test mode (mV, project row) | at most 5 | 0.016 | 0.022 | 0.21 |
+| Comparator offset alone, worst of both modes (mV, project row) | at most 12 | 7.6 | 3.5 | 6.1 |
+| Least decision margin, four threshold steps (mV, project row) | at least 5 | 32.8 | 23.6 | 20.4 |
+| Ratio step at code 10, margin (mV, project row) | at least 9 | 10.3 | 9.5 | 8.85 |
+| Ratio step at code 12, margin (mV, project row) | at least 4 | 6.9 | 7.2 | 4.3 |
+| Model against transistors, Zt at 2.6 MHz (dB) | at most 0.5 | 0.0013 | 0.0013 | 0.0015 |
+| Model's own gain step at 2.6 MHz (dB, project row) | 19 to 21 | 20.14 | 20.01 | 20.23 |
 | Failed checks of the sequencer bench around the model | 0 | 0 | | |
 | Sequencer outputs unknown after reset in Icarus | 0 | 0 | | |
 | Routing violations of the sequencer | 0 | 0 | | |
-| Worst setup slack, slow and fast corners, 5% derate (ns) | at least 0 | 19.40 | | |
-| Worst hold slack, slow and fast corners, 5% derate (ns) | at least 0 | 0.113 | | |
+| Worst setup slack, slow and fast corners, 5% derate (ns) | at least 0 | 11.97 | | |
+| Worst hold slack, slow and fast corners, 5% derate (ns) | at least 0 | 0.108 | | |
 
-The ff_hot decision margin is met by 0.1 mV (sample 5), so a netlist
-change that draws new samples can move it under its bound. Both stretch
-goals are missed. The rail damper now draws
-about 55 uA, and the core's 160 uA sets both the supply current and the
-noise, so the two goals pull against each other (doc/design_notes.rst,
-2.7). The drawn blocks pass their own sign-off, `signoff/tia_core.toml`
-(open-loop gain A of at least 30) and `signoff/feedback_bank.toml` (the
-bank's resistance ratio), with DRC, LVS and extraction. doc/corners.rst
-compares the extracted and schematic figures and gives the crossings and
-mismatch runs.
+The comparator offset, decision-margin and ratio rows are the worst of 20
+fixed-seed mismatch samples at each corner, like the injector row. The
+ratio step at code 10 misses its bound by 0.15 mV at ff_hot (sample 13)
+and stands open in signoff/pending, and the ratio step at code 12 meets
+its bound by only 0.3 mV at ff_hot (sample 8), so a netlist change that
+draws new samples can move it under. Both ratio steps check a DC ratio
+window of 10 to 12 with a single injector unit at high gain, whose own
+mismatch and the comparator's offset set their spread (doc/design_notes.rst,
+4.5). Both stretch goals are missed. The rail damper draws about 55 uA,
+and the core's 160 uA sets both the supply current and the noise, so the
+two goals pull against each other (doc/design_notes.rst, 2.7). The drawn
+blocks pass their own sign-off, `signoff/tia_core.toml` (open-loop gain A
+of at least 30) and `signoff/feedback_bank.toml` (the bank's resistance
+ratio), with DRC, LVS and extraction. doc/corners.rst compares the
+extracted and schematic figures and gives the crossings, mismatch and
+coverage runs.
 
 Each sign-off run also plants the faults below in a copy of the project
 and requires the named row to fail. The patches are in tests/faults/.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| fault_circuit | Injector bit-0 gates wired to CODE1 | decision_margin |
+| fault_circuit | Injector bit-0 gates wired to CODE1 | injector_accuracy |
 | fault_circuit_model | Low-gain leg with one unit where five in parallel belong, schematic and layout | model_gain_step, the model's own step |
 | fault_layout | One R_H unit left out of the drawn string | bank_ratio (signoff/feedback_bank.toml) |
 | fault_logic | Decision count starts a cycle late, 7 of 8 decisions counted | sequencer_bench |
@@ -134,16 +144,18 @@ The self-test levels are given below. The thresholds are set below VTREF
 
 | Level | Value |
 |---|---|
-| VTH_A | VTREF - 102 mV |
-| VTH_B | VTREF - 235 mV |
+| VTH_A | VTREF - 115 mV |
+| VTH_B | VTREF - 205 mV |
 | CODE_HIGH (high gain) | 1 |
 | CODE_LOW (low gain) | 12 |
+| Ratio codes (low gain, held) | 10 and 12 |
 
-The comparator's offset, about 20 mV sigma, limits the guard band. A part
-fails for certain only when its high-gain transimpedance is below about
-95 dBOhm or its gain step lies outside about 15 to 30 dB
-(doc/design_notes.rst, 4). These and the two stretch goals stand open in
-signoff/pending.
+The comparator samples OUT's step and cancels its own offset, 1.4 to
+1.9 mV sigma over the corners. A part fails step 1 at every corner when its
+high-gain transimpedance lies under 100.0 dBOhm, and the ratio steps fail
+a part whose DC gain ratio lies outside 10 to 12, a step of about 19.3 to
+20.9 dB at 2.6 MHz. `make coverage` plants six defects and records which
+the self-test catches (doc/corners.rst, 5).
 
 The logic rows have no process corner. The sequencer bench and the reset
 test are logic simulations, and the flow times the sequencer at its own
@@ -174,9 +186,12 @@ the sign-off command that judges every row of the specification. A run ends with
 failed is listed in signoff/pending, which `make test` prints.
 
 Longer runs stay outside CI. `make crossings` runs the channel at the
-five crossings of doc/corners.rst, and `make mismatch` runs the self-test
-with mismatch at every corner and the ac and supply benches with 20
-samples at tt. `make model-sweeps` compares the model with the transistors
+five crossings of doc/corners.rst. `make mismatch` runs the decision-margin
+bench with 100 samples at ff_hot and 40 at tt and ss_cold, the comparator
+offset bench with 40 at each corner, the self-test with 10 at each corner
+and the ac and supply benches with 20 at tt. `make coverage` plants the
+defects of tests/defects/ in copies of the channel and records which of
+them the self-test reports as failed. `make model-sweeps` compares the model with the transistors
 from 100 kHz to 20 MHz at every corner and integrates a long seeded noise
 record of the model. `make datasheet` makes the runs behind the
 datasheet's curves and draws doc/figures (it installs matplotlib when
@@ -195,5 +210,6 @@ missing).
 | layout/ | Magic Tcl scripts that draw tia_core and feedback_bank |
 | signoff/ | Sign-off configurations, the copy of the locked limits and the pending list |
 | crossings/ | Configuration of the crossings run outside CI (`make crossings`) |
+| coverage/ | Configuration of the defect coverage run outside CI (`make coverage`) |
 | doc/ | Datasheet and its figures, design review, design notes, corners and extraction |
-| tests/ | Tests of the project's own measurements, and planted faults in tests/faults/ |
+| tests/ | Tests of the project's own measurements, planted faults in tests/faults/ and coverage defects in tests/defects/ |

@@ -18,9 +18,10 @@ inverter runs from a rail that a replica inverter and an OTA hold at the
 level that makes the core draw 160 uA.
 
 A production self-test is built in. A 4-bit current injector steps the
-input by a known current, a StrongARM comparator checks the output step
-against two thresholds, and a sequencer runs both gains against both
-thresholds and reports pass or fail on one serial pin.
+input by a known current, an offset-cancelled comparator measures the
+output step against two thresholds or against a held step, and a sequencer
+runs both gains against both thresholds, checks the gain step by ratio and
+reports pass or fail on one serial pin.
 
 ## 2. Features
 
@@ -30,7 +31,7 @@ thresholds and reports pass or fail on one serial pin.
 - THD of -61 dB or better at 30 uApp, low gain
 - 0.25 mA from 1.8 V in receive, RX_EN power-down
 - Start-up within 6.1 us from power-up or RX_EN at every corner
-- Self-test with a 1.0 uA-a-step injector, two thresholds, four steps and an 8-bit status word
+- Self-test with a 1.0 uA-a-step injector, an offset-cancelled comparator (1.4 to 1.9 mV sigma), six steps including a ratiometric gain-step check, and a 10-bit status word
 - Inverter core and feedback bank drawn in Magic and signed off extracted, the sequencer placed and routed on sky130hd
 - Real-number SystemVerilog model of the channel fitted at each corner
 
@@ -66,14 +67,16 @@ VDD and are driven by standard cells of the sky130_fd_sc_hd library.
 | IREF | analog in | 10 uA | Reference current into the block |
 | RX_EN | digital in | | 1 enables the channel, 0 powers it down |
 | GAIN_HI | digital in | | 1 selects high gain |
-| TEST_EN | digital in | | 1 enables the injector, the trip reference and the comparator |
+| TEST_EN | digital in | | 1 enables the injector and the comparator, and connects OUT to the comparator |
 | CODE3 to CODE0 | digital in | | Injector code, 1.0 uA a step |
-| STEER | digital in | 2.6 MHz | Injects while high, strobes the comparator on its falling edge |
+| STEER | digital in | 2.6 MHz | Injects while high. OUT at rest is sampled at its rise and the comparator decides at its fall |
 | THSEL | digital in | | 0 selects VTH_A, 1 selects VTH_B |
+| RATIO | digital in | | 1 compares OUT's step with the held step instead of a threshold |
+| CAPTURE | digital in | | With RATIO, 1 makes the comparator track OUT's step and hold it at STEER's fall |
 | VTREF | analog in | 0.45 V | Reference of the thresholds |
-| VTH_A | analog in | VTREF - 102 mV | Lower bound of a good step |
-| VTH_B | analog in | VTREF - 235 mV | Upper bound of a good step |
-| DECISION | digital out | | 1 when the output step exceeds VTREF minus the selected threshold |
+| VTH_A | analog in | VTREF - 115 mV | Lower bound of a good step |
+| VTH_B | analog in | VTREF - 205 mV | Upper bound of a good step |
+| DECISION | digital out | | 1 when the output step exceeds VTREF minus the selected threshold, or the held step |
 
 The sequencer sits beside the channel and drives its control inputs. Its
 ports are listed below.
@@ -86,7 +89,8 @@ ports are listed below.
 | START | in | A rising edge starts a self-test |
 | DECISION | in | From the comparator |
 | CODE_HIGH[3:0], CODE_LOW[3:0] | in | Injector codes for the high and low gain, held during a test |
-| GAIN_HI, TEST_EN, CODE[3:0], THSEL | out | To the channel |
+| GAIN_HI, TEST_EN, CODE[3:0], THSEL, RATIO | out | To the channel, changing after STEER's rise |
+| CAPTURE | out | To the channel, changing after STEER's fall, within 15 ns |
 | SDO | out | Status word, serial, MSB first |
 | DONE | out | High while the status word is shifted out |
 
@@ -137,8 +141,12 @@ over mismatch samples where the run column says so. The runs are
 | VDD to OUT | 1.3 to 3.9 MHz, worse gain | -42.5 | -41.6 | -32.7 | dB | S, extracted |
 | Settling | from power-up and from RX_EN | 2.71 | 3.03 | 6.11 | us | S, extracted |
 | Injected current error | any code, before trim, 20 samples | | 5.9 | 7.3 | % | S, extracted |
-| Self-test decision margin | least of four steps, 20 samples | 8.1 | 26.7 | | mV | S, extracted |
-| Injector release after the decision | after STEER falls | 30.0 | 35.6 | 43.7 | ns | S, extracted |
+| Comparator offset alone | worst of both modes, 20 samples | | 7.6 | | mV | S, schematic |
+| Self-test decision margin | least of four threshold steps, 20 samples | 20.4 | 32.8 | | mV | S, extracted |
+| Ratio step margin, code 10 | least of 20 samples | 8.85 | 10.3 | | mV | S, extracted |
+| Ratio step margin, code 12 | least of 20 samples | 4.3 | 6.9 | | mV | S, extracted |
+| VNW move in test mode | DC, either sign | | 0.016 | 0.21 | mV | S, extracted |
+| Injector release after the decision | after STEER falls | 20.5 | 28.3 | 36.9 | ns | S, extracted |
 | Model against transistors | Zt at 2.6 MHz, high gain | | 0.0014 | 0.0015 | dB | S, model |
 
 The power-down current includes the 10 uA of IREF, which the bench keeps
@@ -248,9 +256,9 @@ device generators, with DRC and LVS clean in their own sign-off. The core
 covers 887 um2 and the bank 722 um2. The sequencer is placed and routed by
 the kit's OpenROAD flow on sky130hd, timed at the slow (ss, -40 C, 1.60 V)
 and fast (ff, -40 C, 1.95 V) libraries with a 5% derate, on a die of
-69.5 um by 69.5 um with 2288 um2 of cells (`make datasheet`). It routes with no
-DRC or antenna violation, with a worst setup slack of 19.40 ns and a worst
-hold slack of 0.113 ns (S, the flow bench).
+79.2 um by 79.2 um with 2850 um2 of cells (`make datasheet`). It routes with no
+DRC or antenna violation, with a worst setup slack of 11.97 ns and a worst
+hold slack of 0.108 ns (S, the flow bench).
 
 ![tia_core layout](figures/layout_tia_core.png)
 
@@ -284,10 +292,12 @@ power-up and the regulator, the comparator's noise and metastability,
 injector mismatch and flicker noise below the band. A damping above 1 at
 high gain means two real poles, about 6.1 MHz and 51 MHz at tt. The model's
 self-test step is the DC transimpedance times the code current, without the
-injector's error, about 154 mV at high gain with code 1 and 167 mV at low
-gain with code 12 at tt. In `make
-datasheet` (seed 1) the model's tone sweep stays within 0.004 dB of the
-transistors from 1.3 to 3.9 MHz at both gains and every corner. A noise
+injector's error. Its comparator takes OUT at STEER's rise and decides on
+the fall, comparing the step with VTREF minus the threshold or with a step
+held while CAPTURE was high, with one fixed offset. The step is about 154
+mV at high gain with code 1 and 167 mV at low gain with code 12 at tt. In
+`make datasheet` (seed 1) the model's tone sweep stays within 0.004 dB of
+the transistors from 1.3 to 3.9 MHz at both gains and every corner. A noise
 record of 2,097,152 steps of 1 ns, divided by the model's transimpedance,
 integrates to 1.7% under the .noise figure at every corner, with a standard
 error of 0.6%. The three corners draw the same random sequence, rescaled,
@@ -295,14 +305,13 @@ so the three errors are one draw.
 
 ## 11. Open items
 
-The items below are not met. They are listed in signoff/pending as well.
+The items below are not met. They are listed in signoff/pending as well,
+apart from the stretch goals, which the sign-off prints as goals.
 
 | Item | Figure | Target |
 |---|---|---|
 | Supply current, stretch goal | 0.251 mA at tt | at most 0.22 mA |
 | Noise, stretch goal | 1.015 nArms at ff_hot | at most 0.9 nArms |
-| Self-test guard band | comparator offset about 20 mV sigma; one good ff_hot sample of ten fails step 1 in `make mismatch` | every good part passes |
-| Upper-threshold check at ss, 1.62 V, -20 C, passives low | CODE_HIGH = 2 still passes (`make crossings`) | reports fail |
+| Ratio step at code 10, margin | 8.85 mV at ff_hot, 20 samples | at least 9 mV |
 
-A preamplifier ahead of the latch, or an offset-cancelled latch, would
-narrow the guard band.
+The ratio step at code 12 meets its 4 mV bound by only 0.3 mV at ff_hot.
