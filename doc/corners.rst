@@ -186,8 +186,9 @@ mismatch.
      - 85
      - high
 
-The run on this revision took 5 minutes on 8 cores and gave the figures
-below. It ends SIGNOFF FAIL on one row, selftest_upper at ss_low_cold.
+The run on this revision took 30 minutes on 8 cores, shared with the
+mismatch run, and gave the figures below. It ends SIGNOFF PASS. The
+comparator offset bench runs there without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -201,18 +202,18 @@ below. It ends SIGNOFF FAIL on one row, selftest_upper at ss_low_cold.
      - ss_low_hot
    * - Zt, high gain (dBOhm)
      - at least 100
-     - 101.5
+     - 101.4
      - 104.2
      - 102.2
-     - 104.1
+     - 104.0
      - 103.9
    * - Flatness (dB)
      - at most 3
-     - 0.90
-     - 1.98
+     - 0.91
+     - 1.99
      - 1.28
-     - 1.61
-     - 1.64
+     - 1.62
+     - 1.65
    * - Input noise (nArms)
      - at most 1.2
      - 0.805
@@ -225,8 +226,8 @@ below. It ends SIGNOFF FAIL on one row, selftest_upper at ss_low_cold.
      - 20.35
      - 19.68
      - 20.17
-     - 19.95
-     - 19.89
+     - 19.94
+     - 19.88
    * - THD, low gain (dB)
      - at most -40
      - -72.9
@@ -237,17 +238,17 @@ below. It ends SIGNOFF FAIL on one row, selftest_upper at ss_low_cold.
    * - Injector error, no mismatch (%)
      - at most 10
      - 1.55
-     - 0.76
-     - 0.76
+     - 0.77
+     - 0.77
      - 0.07
      - 0.76
    * - VDD to OUT (dB)
      - at most -30
-     - -35.3
-     - -40.2
-     - -42.1
-     - -41.9
-     - -38.5
+     - -35.4
+     - -40.7
+     - -42.6
+     - -42.3
+     - -39.0
    * - VREG impedance (Ohm)
      - at most 130
      - 55
@@ -257,18 +258,18 @@ below. It ends SIGNOFF FAIL on one row, selftest_upper at ss_low_cold.
      - 76
    * - TIA phase margin (deg)
      - at least 45
-     - 64.8
-     - 68.2
-     - 67.1
-     - 67.4
-     - 66.2
+     - 65.4
+     - 68.8
+     - 67.7
+     - 68.0
+     - 66.8
    * - Regulator phase margin (deg)
      - at least 45
-     - 51.7
-     - 51.7
-     - 51.3
-     - 48.1
-     - 54.1
+     - 51.6
+     - 51.6
+     - 51.2
+     - 48.0
+     - 54.0
    * - Settling (us)
      - at most 20
      - 5.15
@@ -278,11 +279,25 @@ below. It ends SIGNOFF FAIL on one row, selftest_upper at ss_low_cold.
      - 3.65
    * - Strobe order (ns)
      - at least 10
-     - 31.7
-     - 35.5
-     - 25.6
-     - 45.9
-     - 36.4
+     - 24.1
+     - 23.8
+     - 17.5
+     - 38.0
+     - 28.5
+   * - VNW move in test mode (mV)
+     - at most 5
+     - 0.014
+     - 0.139
+     - 0.113
+     - 0.064
+     - 0.045
+   * - Comparator offset, no mismatch (mV)
+     - at most 12
+     - 3.47
+     - 5.34
+     - 7.22
+     - 3.09
+     - 3.09
    * - Self-test pass
      - 1
      - 1
@@ -299,19 +314,17 @@ below. It ends SIGNOFF FAIL on one row, selftest_upper at ss_low_cold.
      - 1
    * - Upper step fails for CODE_HIGH = 2
      - 1
-     - 0
+     - 1
      - 1
      - 1
      - 1
      - 1
 
-THD at ff_low_hot, the crossing that missed on the first channel, is now
--49.7 dB with 0.14 V of nfet and 0.12 V of pfet headroom. At ss_low_cold
-the resistors are low and the transimpedance is the least of all corners,
-so the CODE_HIGH = 2 step stays under VTH_B and the sequencer reports a
-pass (status word 253). VTH_B can't come down while the comparator's
-offset spreads the good parts' decisions by about 40 mV each way, so this
-case stays open in signoff/pending.
+THD at ff_low_hot, the crossing that missed on the first channel, is
+-49.7 dB. At ss_low_cold the resistors are low and the transimpedance is
+the least of all crossings, and the CODE_HIGH = 2 step still fails the
+upper threshold now that VTH_B sits 205 mV below VTREF, so the check that
+stood open there is met.
 
 4. Mismatch
 ===========
