@@ -270,7 +270,8 @@ run that covers it, with figures from the sign-off run of the README.
        built.
      - decision_margin, project rows ratio_lower_margin (8.85 mV against
        9 at ff_hot, open in signoff/pending) and ratio_upper_margin
-       (4.3 mV against 4 at ff_hot); ``make coverage``
+       (4.3 mV against 4 at ff_hot); ``make coverage``; ``make mismatch``,
+       where 2 of 100 good ff_hot samples fail the ratio step at code 10
    * - 25
      - With TEST_EN high VNW fell 58 mV at ff_hot through the leakage of
        the injector's cascode gate driver XKGP (L = 0.15 um) into the

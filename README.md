@@ -114,20 +114,22 @@ are the worst of 20 mismatch samples at each corner.
 
 The comparator offset, decision-margin and ratio rows are the worst of 20
 fixed-seed mismatch samples at each corner, like the injector row. The
-ratio step at code 10 misses its bound by 0.15 mV at ff_hot (sample 13)
-and stands open in signoff/pending, and the ratio step at code 12 meets
-its bound by only 0.3 mV at ff_hot (sample 8), so a netlist change that
-draws new samples can move it under. Both ratio steps check a DC ratio
-window of 10 to 12 with a single injector unit at high gain, whose own
-mismatch and the comparator's offset set their spread (doc/design_notes.rst,
-4.5). Both stretch goals are missed. The rail damper draws about 55 uA,
-and the core's 160 uA sets both the supply current and the noise, so the
-two goals pull against each other (doc/design_notes.rst, 2.7). The drawn
-blocks pass their own sign-off, `signoff/tia_core.toml` (open-loop gain A
-of at least 30) and `signoff/feedback_bank.toml` (the bank's resistance
-ratio), with DRC, LVS and extraction. doc/corners.rst compares the
-extracted and schematic figures and gives the crossings, mismatch and
-coverage runs.
+ratio step at code 10 misses its bound by 0.15 mV at ff_hot (sample 13) and
+stands open in signoff/pending, and the ratio step at code 12 meets its
+bound by only 0.3 mV at ff_hot (sample 8), so a netlist change that draws
+new samples can move it under. In `make mismatch` the ratio step at code 10
+fails 2 of 100 good samples at ff_hot and 1 of 40 at tt, sample 35 in both,
+so the self-test would reject about 2% of good parts at ff_hot
+(doc/corners.rst, 4). Both ratio steps check a DC ratio window of 10 to 12
+with a single injector unit at high gain, whose own mismatch and the
+comparator's offset set their spread (doc/design_notes.rst, 4.5). Both
+stretch goals are missed. The rail damper draws about 55 uA, and the core's
+160 uA sets both the supply current and the noise, so the two goals pull
+against each other (doc/design_notes.rst, 2.7). The drawn blocks pass their
+own sign-off, `signoff/tia_core.toml` (open-loop gain A of at least 30) and
+`signoff/feedback_bank.toml` (the bank's resistance ratio), with DRC, LVS
+and extraction. doc/corners.rst compares the extracted and schematic
+figures and gives the crossings, mismatch and coverage runs.
 
 Each sign-off run also plants the faults below in a copy of the project
 and requires the named row to fail. The patches are in tests/faults/.

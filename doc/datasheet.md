@@ -312,6 +312,6 @@ apart from the stretch goals, which the sign-off prints as goals.
 |---|---|---|
 | Supply current, stretch goal | 0.251 mA at tt | at most 0.22 mA |
 | Noise, stretch goal | 1.015 nArms at ff_hot | at most 0.9 nArms |
-| Ratio step at code 10, margin | 8.85 mV at ff_hot, 20 samples | at least 9 mV |
+| Ratio step at code 10, margin | 8.85 mV at ff_hot, 20 samples; fails 2 of 100 good samples at ff_hot in `make mismatch` | at least 9 mV, no good part failed |
 
 The ratio step at code 12 meets its 4 mV bound by only 0.3 mV at ff_hot.
