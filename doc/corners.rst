@@ -329,10 +329,11 @@ stood open there is met.
 4. Mismatch
 ===========
 
-``make mismatch`` runs the self-test with 10 fixed-seed mismatch samples at
-each corner and the ac and supply benches with 20 samples at tt, with the
-core and bank extracted. The run on this revision took 8 minutes on 8
-cores and gave the results below.
+``make mismatch`` runs the benches below with fixed-seed mismatch samples,
+with the core and bank extracted. The run on this revision took 77
+minutes on 8 cores, the first half of it shared with the crossings run, and
+gave the results below. Each sample's seed is its number, so sample 35 is
+the same draw at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -341,40 +342,70 @@ cores and gave the results below.
      - Corner
      - Samples
      - Result
+   * - decision_margin
+     - ff_hot
+     - 100
+     - threshold steps 17.9 mV least (sample 57); ratio step at code 10
+       under 9 mV in 7 samples, failed in samples 35 and 54; ratio step at
+       code 12 3.96 mV least (sample 38)
+   * - decision_margin
+     - tt
+     - 40
+     - threshold steps 31.5 mV least; ratio step at code 10 failed in
+       sample 35, 10.3 mV least of the rest; ratio step at code 12 6.7 mV
+       least
+   * - decision_margin
+     - ss_cold
+     - 40
+     - threshold steps 22.8 mV least; ratio step at code 10 4.7 mV least
+       (sample 35), under 9 mV in 2 samples; ratio step at code 12 6.9 mV
+       least
+   * - comparator_offset
+     - tt
+     - 40
+     - threshold mode -3.1 to 2.3 mV (sigma 1.41), ratio mode 1.8 to 7.6 mV
+       (sigma 1.42), worst 7.6 mV
+   * - comparator_offset
+     - ss_cold
+     - 40
+     - threshold mode -3.7 to 1.0 mV (sigma 1.36), ratio mode -2.0 to
+       3.5 mV (sigma 1.42), worst 3.7 mV
+   * - comparator_offset
+     - ff_hot
+     - 40
+     - threshold mode -3.5 to 3.3 mV (sigma 1.70), ratio mode 0.1 to 7.6 mV
+       (sigma 1.90), worst 7.6 mV
    * - selftest
      - tt
      - 10
-     - pass in 10 of 10
+     - pass in 10 of 10, status word 1021
    * - selftest
      - ss_cold
      - 10
-     - pass in 10 of 10
+     - pass in 10 of 10, status word 1021
    * - selftest
      - ff_hot
      - 10
-     - pass in 9 of 10; sample 9 fails the (high gain, VTH_A) step, status
-       word 61
+     - pass in 10 of 10, status word 1021
    * - ac
      - tt
      - 20
-     - Zt 102.98 to 103.04 dBOhm, gain step 19.94 to 20.29 dB, flatness
-       1.30 to 1.32 dB
+     - Zt 102.95 to 103.04 dBOhm, gain step 20.01 to 20.35 dB, flatness
+       1.30 to 1.33 dB
    * - supply
      - tt
      - 20
-     - 0.228 to 0.275 mA (sigma 13.6 uA)
+     - 0.214 to 0.265 mA (sigma 14.1 uA)
 
-The failing self-test sample is a good part. Its high-gain step at ff_hot
-lies near 140 mV and the comparator's offset moved the decision past
-VTH_A, 102 mV below VTREF. The comparator's offset, about 20 mV sigma,
-sets both this failure and the guard band of the self-test (design notes,
-4), and it is listed in signoff/pending.
-
-The decision_margin row of signoff/cmut_rx.toml runs 20 samples at each of
-the three corners in CI. The least margins are 26.7 mV at tt, 16.0 mV at
-ss_cold and 8.1 mV at ff_hot (sample 5), against a bound of 8 mV. The
-ff_hot margin is met by 0.1 mV, and a netlist change draws new samples, so
-that row can fail again without a design change to the self-test path.
+The threshold steps keep 17.9 mV or more in all 180 samples, and the
+comparator's offset stays within 7.6 mV in all 120. The ratio step at
+code 10 is the weak point. Its failing samples are good parts whose single
+injector unit of CODE_HIGH = 1 is weak against the ten units of the
+low-gain step: sample 35 has a DC gain ratio of 20.40 dB at ff_hot, a step
+of about 19.7 dB at 2.6 MHz, inside the specification's window, and the
+ratio mode's own offset of about 4 mV at ff_hot then tips the decision. The
+self-test would reject such parts, about 2% at ff_hot by this run. The row
+stands open in signoff/pending (design notes, 4.5).
 
 5. Defect coverage
 ==================
