@@ -333,7 +333,8 @@ stood open there is met.
 with the core and bank extracted. The run on this revision took 77
 minutes on 8 cores, the first half of it shared with the crossings run, and
 gave the results below. Each sample's seed is its number, so sample 35 is
-the same draw at every corner.
+the same draw at every corner. Make ends with an error because the
+decision_margin runs miss the ratio rows' bounds in some samples.
 
 .. list-table::
    :header-rows: 1
