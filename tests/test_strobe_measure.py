@@ -3,10 +3,10 @@
 # ------------------------------------------------------------------
 
 import os
-import re
-import subprocess
 
 import pytest
+
+from deck_figures import run_deck as deck_figures
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "strobe.sp")
@@ -57,16 +57,7 @@ def run_deck(tmp_path, decide_zero, decide_one, release_zero, release_one, decis
         ".endc",
         ".end",
     ])
-    path = tmp_path / "strobe_check.sp"
-    path.write_text(deck + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+) = ([-+0-9.eE]+)\s*$", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return deck_figures(tmp_path, "strobe_check.sp", deck)
 
 
 @pytest.mark.parametrize("zero_slower", [True, False])

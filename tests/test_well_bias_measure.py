@@ -3,10 +3,10 @@
 # ------------------------------------------------------------------
 
 import os
-import re
-import subprocess
 
 import pytest
+
+from deck_figures import run_deck as deck_figures
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "well_bias.sp")
@@ -40,16 +40,7 @@ def run_deck(tmp_path, well, with_well=True):
         ".endc",
         ".end",
     ])
-    path = tmp_path / "well_bias_check.sp"
-    path.write_text(deck + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+) = ([-+0-9.eE]+)\s*$", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return deck_figures(tmp_path, "well_bias_check.sp", deck)
 
 
 def test_well_falling_in_test_mode(tmp_path):
