@@ -118,14 +118,40 @@ mismatch:
 crossings: cosim layout
 	signoff run crossings/cmut_rx_crossings.toml
 
-# Self-test against the planted defects of tests/defects. A defect that the
-# self-test misses is a result to record, so signoff's verdict is printed
-# and make goes on. Only a configuration that can't be read stops it.
+# Defects of tests/defects that leave every binding row within its limit.
+# A part with one of them is good, so the self-test must pass it. The other
+# defects are the faults of coverage/cmut_rx_coverage.toml, which the
+# self-test must fail, and results.py checks that each defect is in one
+# list only.
+COVERAGE_PASS := low_leg_one_open core_fingers_open
+COVERAGE      := $(BUILD)/coverage
+
+# An escape, or a good part that fails, is a result to record, so signoff
+# may end in FAIL and make goes on. A configuration that can't be read, a
+# missing file or a run that crashed stops it.
 coverage: cosim layout
-	@mkdir -p $(BUILD)
-	signoff run coverage/cmut_rx_coverage.toml > $(BUILD)/coverage.log 2>&1; \
-	    status=$$?; cat $(BUILD)/coverage.log; \
-	    echo "coverage: signoff exit $$status"; test $$status -le 1
+	rm -rf $(COVERAGE) && mkdir -p $(COVERAGE)
+	$(PYTHON) coverage/results.py lists coverage/cmut_rx_coverage.toml $(COVERAGE_PASS)
+	signoff run coverage/cmut_rx_coverage.toml > $(COVERAGE)/faults.log 2>&1; \
+	    status=$$?; cat $(COVERAGE)/faults.log; test $$status -le 1
+	$(PYTHON) coverage/results.py failing $(BUILD)/signoff/cmut_rx_coverage > $(COVERAGE)/faults.txt
+	$(MAKE) --no-print-directory $(COVERAGE_PASS:%=$(COVERAGE)/%.txt)
+	@echo "Coverage of tests/defects:"
+	@cat $(COVERAGE)/faults.txt $(COVERAGE_PASS:%=$(COVERAGE)/%.txt) | tee $(COVERAGE)/results.txt
+
+# A patched copy of the tracked files for each defect expected to pass.
+# The patches touch no RTL, so the copy takes this tree's co-simulation
+# library and draws its own layouts.
+$(COVERAGE)/%.txt: tests/defects/%.patch
+	rm -rf $(COVERAGE)/$* && mkdir -p $(COVERAGE)/$*/$(BUILD)
+	git ls-files -z | tar --null -T - -cf - | tar -xf - -C $(COVERAGE)/$*
+	cd $(COVERAGE)/$* && patch -p1 -s < $(abspath $<)
+	cp $(COSIM) $(COVERAGE)/$*/$(COSIM)
+	$(MAKE) --no-print-directory -C $(COVERAGE)/$* layout > $(COVERAGE)/$*.layout.log 2>&1 \
+	    || { cat $(COVERAGE)/$*.layout.log; exit 1; }
+	cd $(COVERAGE)/$* && signoff run coverage/cmut_rx_pass.toml > ../$*.log 2>&1; \
+	    status=$$?; cat ../$*.log; test $$status -le 1
+	$(PYTHON) coverage/results.py passing $(COVERAGE)/$*/$(BUILD)/signoff/cmut_rx_pass $* > $@
 
 # Transistor and model transimpedance from 100 kHz to 20 MHz at every
 # corner, and a long seeded noise record of the model against .noise.
