@@ -411,67 +411,172 @@ stands open in signoff/pending (design notes, 4.5).
 5. Defect coverage
 ==================
 
-``make coverage`` runs coverage/cmut_rx_coverage.toml, which plants each
-defect of tests/defects/ in a copy of the channel (schematic and layout
-script alike where the block is drawn) and runs the whole self-test with
-the co-simulated sequencer at tt, ss_cold and ff_hot, without mismatch. A
-defect is caught where the status word reports fail. The run on this
-revision took 12 minutes on 8 cores, with ``make datasheet`` running beside
-it, and gave the table below. The status word is given in decimal; a good
-part reports 1021.
+``make coverage`` plants each defect of tests/defects/ in a copy of the
+channel, in the schematic and, where the block is drawn, in its layout
+script, and runs the whole self-test with the co-simulated sequencer at
+tt, ss_cold and ff_hot without mismatch. A defect that moves a binding row
+out of its limit makes a bad part, and the self-test must report fail. These
+defects are the faults of coverage/cmut_rx_coverage.toml. A defect that
+leaves every binding row within its limit makes a good part, and the
+self-test must report pass. The Makefile lists these defects, and each runs
+coverage/cmut_rx_pass.toml in its own patched copy under build/coverage.
+A bad part that passes is an escape and a good part that fails is a false
+reject. Both are recorded and the run goes on, while a run that cannot be
+read or does not finish stops it. The status word is given in decimal, and
+a good part reports 1021.
+
+The binding rows of the ac, noise and thd benches are given below for each
+defect. They come from ``signoff sim signoff/cmut_rx.toml`` with the benches
+ac, noise and thd at the three corners and ``--samples 0``, on a patched
+copy of this revision for each defect, with the core and the bank extracted
+(capacitance) and the other blocks on the schematic. Each cell gives tt,
+ss_cold and ff_hot in turn. An unpatched copy run the same way gives the
+sign-off figures of the README (section 3).
 
 .. list-table::
    :header-rows: 1
 
    * - Defect
-     - What it moves
+     - Zt at 2.6 MHz (dBOhm)
+     - Flatness (dB)
+     - Gain step (dB)
+     - Noise (nArms)
+     - THD (dB)
+   * - Seven of 22 R_H units shorted
+     - 100.08, 100.71, 99.27
+     - 0.64, 0.71, 0.59
+     - 17.58, 17.49, 17.63
+     - 0.94, 0.82, 1.10
+     - -66.4, -70.6, -62.8
+   * - Nine of 22 R_H units shorted
+     - 98.92, 99.57, 98.11
+     - 0.47, 0.53, 0.44
+     - 16.60, 16.52, 16.64
+     - 0.98, 0.85, 1.14
+     - -67.1, -71.3, -63.4
+   * - Low-gain leg at 3 units
+     - 103.02, 103.62, 102.25
+     - 1.28, 1.41, 1.19
+     - 17.74, 17.62, 17.81
+     - 0.87, 0.76, 1.01
+     - -56.0, -59.4, -52.5
+   * - One of five low-gain units open
+     - 103.00, 103.60, 102.23
+     - 1.31, 1.44, 1.22
+     - 19.96, 19.83, 20.04
+     - 0.87, 0.76, 1.02
+     - -64.3, -68.4, -60.8
+   * - Low-gain gate never closing
+     - 103.00, 103.60, 102.23
+     - 1.31, 1.44, 1.22
+     - 0.00, 0.00, 0.00
+     - 0.87, 0.76, 1.02
+     - -8.5, -8.4, -8.8
+   * - Injector bit 0 dead
+     - 103.00, 103.60, 102.23
+     - 1.31, 1.44, 1.22
+     - 20.14, 20.01, 20.22
+     - 0.87, 0.76, 1.02
+     - -65.0, -69.2, -61.5
+   * - Four of 16 core fingers open
+     - 103.14, 103.75, 102.34
+     - 1.09, 1.19, 1.03
+     - 20.31, 20.20, 20.38
+     - 0.90, 0.78, 1.05
+     - -66.3, -69.1, -61.7
+   * - Rail damper's shunt dead
+     - 103.08, 103.71, 102.27
+     - 1.22, 1.30, 1.17
+     - 20.29, 20.18, 20.36
+     - 0.79, 0.69, 0.90
+     - -64.5, -67.3, -59.9
+
+Two defects move rows that these benches do not hold. With bit 0 of the
+injector dead, the injector bench reports an error of 99.996 to 99.999%
+over its row's 20 mismatch samples at each corner, which ``--samples 0``
+would leave out. With the damper's shunt dead, the damper loop's gain never
+crosses one, so the regulator_loop bench gives no phase margin and no rail
+impedance at any corner, and VDD reaches OUT at -21.8, -10.4 and -23.9 dB
+in the supply_rejection bench. Runs of the supply, tia_loop, regulator_loop
+and startup benches made like those of the table keep every other defect
+within those rows' limits, the least margin being the regulator's 45.9
+degrees at ff_hot with four core fingers open.
+
+The table below gives the rows each defect moves out of its limit, what
+the self-test must report, and the first runs of the new configurations.
+Only two defects have been through the self-test on this revision, each at
+tt alone, in a ``make coverage`` made in a copy whose configurations held
+tt and those two defects only. Every cell marked not run waits for the
+full run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Defect
+     - Rows out of limit
+     - Self-test must
      - tt
      - ss_cold
      - ff_hot
-     - Steps that fail
    * - Seven of 22 R_H units shorted
-     - Zt 100.1 dBOhm at tt, 99.3 at ff_hot, step 17.6 dB
+     - transimpedance at ff_hot, gain step at all three
+     - fail
+     - not run
+     - not run
+     - not run
+   * - Nine of 22 R_H units shorted
+     - transimpedance and gain step at all three
+     - fail
      - caught (237)
-     - caught (237)
-     - caught (237)
-     - high gain against VTH_A, ratio at code 10
+     - not run
+     - not run
    * - Low-gain leg at 3 units
-     - step 17.7 dB
-     - caught (461)
-     - caught (461)
-     - caught (493)
-     - low gain against VTH_B (not at ff_hot), ratio at code 10
+     - gain step at all three
+     - fail
+     - not run
+     - not run
+     - not run
+   * - One of five low-gain units open
+     - none
+     - pass
+     - passed (1021)
+     - not run
+     - not run
    * - Low-gain gate never closing
-     - no gain step
-     - caught (437)
-     - caught (437)
-     - caught (437)
-     - low gain against VTH_A, ratio at code 12
+     - gain step and THD at all three
+     - fail
+     - not run
+     - not run
+     - not run
    * - Injector bit 0 dead
-     - code 1 injects nothing
-     - caught (237)
-     - caught (237)
-     - caught (237)
-     - high gain against VTH_A, ratio at code 10
+     - injector accuracy at all three
+     - fail
+     - not run
+     - not run
+     - not run
    * - Four of 16 core fingers open
-     - A down by a quarter, Zt +0.1 dB, noise 0.90 nArms at tt
-     - missed (1021)
-     - missed (1021)
-     - missed (1021)
      - none
+     - pass
+     - not run
+     - not run
+     - not run
    * - Rail damper's shunt dead
-     - VREG impedance 674 Ohm at tt, noise falls to 0.79 nArms
-     - missed (1021)
-     - missed (1021)
-     - missed (1021)
-     - none
+     - regulator stability (not measurable) and VDD to OUT at all three
+     - fail
+     - not run
+     - not run
+     - not run
 
-The self-test compares settled steps, the injected current times the DC
-transimpedance. Four open fingers lower the loop gain but leave that
-product within 0.1 dB, and a dead damper softens the rail in the signal
-band without moving the DC step, so neither is seen. Both would need a
-second strobe early in the STEER-high phase, where the step's rise is set
-by the loop, which is not built. The two misses stay in this table as the
-test's coverage. With the gate never closing, code 12 at high gain drives
-OUT into its rail. The (low gain, VTH_A) step then fails rather than the
-(low gain, VTH_B) step, and the ratio step at code 12 fails too.
+With nine R_H units shorted, the high-gain step against VTH_A and the
+ratio step at code 10 fail, steps 1 and 5 of the status word 237. One open unit
+of the low-gain leg moves the DC ratio from 11 to about 10.8, inside the
+ratio steps' window of 10 to 12, so the part is good and passes.
+
+The dead damper is expected to be an escape. It softens the rail in the
+signal band without moving the settled step that the self-test compares,
+so it stays a fault of the coverage configuration and is recorded as
+missed if the self-test passes it. Catching it would need a second strobe
+early in the STEER-high phase, where the step's rise is set by the loop,
+and that strobe is not built. Four open core fingers lower the supply
+current and barely move any row, so a part with them is good and the
+self-test must pass it.

@@ -156,8 +156,9 @@ The comparator samples OUT's step and cancels its own offset, 1.4 to
 1.9 mV sigma over the corners. A part fails step 1 at every corner when its
 high-gain transimpedance lies under 100.0 dBOhm, and the ratio steps fail
 a part whose DC gain ratio lies outside 10 to 12, a step of about 19.3 to
-20.9 dB at 2.6 MHz. `make coverage` plants six defects and records which
-the self-test catches (doc/corners.rst, 5).
+20.9 dB at 2.6 MHz. `make coverage` plants eight defects and records
+whether the self-test fails each one that moves a binding row and passes
+each one that does not (doc/corners.rst, 5).
 
 The logic rows have no process corner. The sequencer bench and the reset
 test are logic simulations, and the flow times the sequencer at its own
@@ -192,8 +193,9 @@ five crossings of doc/corners.rst. `make mismatch` runs the decision-margin
 bench with 100 samples at ff_hot and 40 at tt and ss_cold, the comparator
 offset bench with 40 at each corner, the self-test with 10 at each corner
 and the ac and supply benches with 20 at tt. `make coverage` plants the
-defects of tests/defects/ in copies of the channel and records which of
-them the self-test reports as failed. `make model-sweeps` compares the model with the transistors
+defects of tests/defects/ in copies of the channel and records the
+self-test's report on each, which must be fail for a defect that moves a
+binding row and pass for one that does not. `make model-sweeps` compares the model with the transistors
 from 100 kHz to 20 MHz at every corner and integrates a long seeded noise
 record of the model. `make datasheet` makes the runs behind the
 datasheet's curves and draws doc/figures (it installs matplotlib when
@@ -212,6 +214,6 @@ missing).
 | layout/ | Magic Tcl scripts that draw tia_core and feedback_bank |
 | signoff/ | Sign-off configurations, the copy of the locked limits and the pending list |
 | crossings/ | Configuration of the crossings run outside CI (`make crossings`) |
-| coverage/ | Configuration of the defect coverage run outside CI (`make coverage`) |
+| coverage/ | Configurations and results script of the defect coverage run outside CI (`make coverage`) |
 | doc/ | Datasheet and its figures, design review, design notes, corners and extraction |
 | tests/ | Tests of the project's own measurements, planted faults in tests/faults/ and coverage defects in tests/defects/ |
