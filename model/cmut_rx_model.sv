@@ -5,8 +5,9 @@
 // The model leaves out slewing and clipping beyond the specified input,
 // power-up and the regulator, the comparator's noise, metastability and
 // zeroing (what offset remains is one fixed OFFSET_V), droop of its rest
-// and held samples, CAPTURE's arrival time after STEER's fall, injector
-// mismatch, and flicker noise below the band.
+// and held samples, CAPTURE's arrival time after STEER's fall, error of
+// the ratio scales (exactly 26/30 and 29/30 here), injector mismatch, and
+// flicker noise below the band.
 //
 // The defaults are the fit of the model bench (model/bench.py) at tt on
 // the extracted core and bank, where it put the model 0.0014 dB from the
@@ -48,8 +49,10 @@ module cmut_rx_model #(
     output logic      decision
 );
 
-    localparam real PI         = 3.14159265358979323846;
-    localparam real PREWARP_HZ = 2.6e6;
+    localparam real PI            = 3.14159265358979323846;
+    localparam real PREWARP_HZ    = 2.6e6;
+    localparam real RATIO_SCALE_A = 26.0 / 30.0;
+    localparam real RATIO_SCALE_B = 29.0 / 30.0;
 
     // ------------------------------------------------------------------
     // Loop of the selected gain
@@ -164,8 +167,8 @@ module cmut_rx_model #(
     // ------------------------------------------------------------------
 
     // OUT's step is its level at STEER's rise less its level at the fall.
-    // In ratio mode each fall with CAPTURE high holds its step as the
-    // reference, and the decision of that fall carries no meaning.
+    // In ratio mode each fall with CAPTURE high holds its step, THSEL scales
+    // it to the reference, and the decision of that fall carries no meaning.
     real rest_level, held_step;
 
     initial begin
@@ -182,7 +185,10 @@ module cmut_rx_model #(
 
         if (test_en) begin
             out_step       = rest_level - out;
-            reference_step = ratio ? held_step : vtref - (thsel ? vth_b : vth_a);
+            if (ratio)
+                reference_step = held_step * (thsel ? RATIO_SCALE_B : RATIO_SCALE_A);
+            else
+                reference_step = vtref - (thsel ? vth_b : vth_a);
             decision      <= out_step > reference_step + OFFSET_V;
             if (ratio && capture)
                 held_step <= out_step;

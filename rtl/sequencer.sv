@@ -5,8 +5,7 @@
 `default_nettype none
 
 module sequencer #(
-    parameter logic [3:0] RATIO_UPPER_CODE = 4'd12,
-    parameter logic [3:0] RATIO_LOWER_CODE = 4'd10
+    parameter logic [3:0] RATIO_CODE = 4'd12
 ) (
     input  wire       steer,
     input  wire       rst_n,
@@ -89,14 +88,16 @@ module sequencer #(
 
     // Steps 0 to 3: (high, VTH_A), (high, VTH_B), (low, VTH_A), (low, VTH_B).
     // Steps 4 and 5 open at low gain, where the comparator captures the
-    // low-gain step at code 10 or 12, and compare the high-gain step at
-    // CODE_HIGH with it from cycle 3.
+    // low-gain step at RATIO_CODE, and compare the high-gain step at
+    // CODE_HIGH with it from cycle 3. In ratio mode THSEL scales the held
+    // step, 26/30 in step 4 and 29/30 in step 5, so it follows bit 0 of
+    // the step in every step.
     task automatic apply_step(input logic [2:0] index);
         gain_hi <= ~index[2] & ~index[1];
-        thsel   <= ~index[2] & index[0];
+        thsel   <= index[0];
         ratio   <= index[2];
         if (index[2])
-            code <= index[0] ? RATIO_UPPER_CODE : RATIO_LOWER_CODE;
+            code <= RATIO_CODE;
         else
             code <= index[1] ? code_low : code_high;
         test_en <= 1'b1;

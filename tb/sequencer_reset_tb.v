@@ -20,7 +20,6 @@ module sequencer_reset_tb;
     localparam integer     WORD_BITS      = 10;
     localparam [10:0]      RESET_VALUE    = 11'b1_0_0000_0_0_0_0_0;
     localparam [9:0]       WORD_PASS      = 10'b1_111111_101;
-    localparam [3:0]       UPPER_CODE     = 4'd12;
 
     // ------------------------------------------------------------------
     // Bench signals
@@ -79,18 +78,11 @@ module sequencer_reset_tb;
         forever #(HALF_PERIOD_NS) steer = ~steer;
     end
 
-    // VTH_A steps see ones and VTH_B steps see zeros. A ratio step sees
-    // ones after the lower code was captured and zeros after the upper
-    // one, latched on the falling edge like the comparator.
-    reg [3:0] held_code;
-    initial held_code = 4'd0;
-
+    // Steps with THSEL low see ones and steps with THSEL high see zeros,
+    // ratio steps included, latched on the falling edge like the comparator.
     always @(negedge steer)
-        if (test_en === 1'b1) begin
-            if (ratio === 1'b1 && capture === 1'b1)
-                held_code <= code;
-            decision <= ratio ? (held_code < UPPER_CODE) : ~thsel;
-        end
+        if (test_en === 1'b1)
+            decision <= ~thsel;
 
     // ------------------------------------------------------------------
     // Checks

@@ -18,8 +18,9 @@ module sequencer_tb;
     localparam real        VTH_B_V          = VTREF_V - 0.205;
     localparam logic [3:0] CODE_HIGH        = 4'd1;
     localparam logic [3:0] CODE_LOW         = 4'd12;
-    localparam logic [3:0] RATIO_UPPER_CODE = 4'd12;
-    localparam logic [3:0] RATIO_LOWER_CODE = 4'd10;
+    localparam logic [3:0] RATIO_CODE       = 4'd12;
+    localparam real        RATIO_SCALE_A    = 26.0 / 30.0;
+    localparam real        RATIO_SCALE_B    = 29.0 / 30.0;
 
     localparam int STEPS          = 6;
     localparam int FIRST_RATIO    = 4;
@@ -41,13 +42,36 @@ module sequencer_tb;
 
     // Off-nominal channels, as factors on the model's fitted low-gain Zt.
     // 1.15 and 0.85 move only the ratio steps, 1.3 also lifts the low-gain
-    // step over VTH_B.
-    localparam real ZT_LOW_FIT_OHM = 1.390801e+04;
-    localparam real ZT_LOW_RAISED  = 1.15;
-    localparam real ZT_LOW_LOWERED = 0.85;
-    localparam real ZT_LOW_FAR     = 1.3;
+    // step over VTH_B. The fit puts step 4's edge at x1.0615 and step 5's
+    // at x0.9517, and the edge channels sit about 0.5 mV of compared step
+    // either side of them.
+    localparam real ZT_LOW_FIT_OHM         = 1.390801e+04;
+    localparam real ZT_LOW_RAISED          = 1.15;
+    localparam real ZT_LOW_LOWERED         = 0.85;
+    localparam real ZT_LOW_FAR             = 1.3;
+    localparam real ZT_LOW_RAISED_INSIDE   = 1.058;
+    localparam real ZT_LOW_RAISED_OUTSIDE  = 1.065;
+    localparam real ZT_LOW_LOWERED_INSIDE  = 0.955;
+    localparam real ZT_LOW_LOWERED_OUTSIDE = 0.948;
 
-    typedef enum int {NOMINAL, RAISED, LOWERED, FAR} channel_t;
+    typedef enum int {
+        NOMINAL, RAISED, LOWERED, FAR,
+        RAISED_INSIDE, RAISED_OUTSIDE, LOWERED_INSIDE, LOWERED_OUTSIDE,
+        CHANNELS
+    } channel_t;
+
+    function automatic real zt_low_factor(input int index);
+        case (index)
+            RAISED:          return ZT_LOW_RAISED;
+            LOWERED:         return ZT_LOW_LOWERED;
+            FAR:             return ZT_LOW_FAR;
+            RAISED_INSIDE:   return ZT_LOW_RAISED_INSIDE;
+            RAISED_OUTSIDE:  return ZT_LOW_RAISED_OUTSIDE;
+            LOWERED_INSIDE:  return ZT_LOW_LOWERED_INSIDE;
+            LOWERED_OUTSIDE: return ZT_LOW_LOWERED_OUTSIDE;
+            default:         return 1.0;
+        endcase
+    endfunction
 
     // ------------------------------------------------------------------
     // Clocks and bench controls
@@ -87,8 +111,8 @@ module sequencer_tb;
     wire       done;
 
     wire       model_gain_hi = gain_hi | gain_stuck;
-    real       out_of [4];
-    wire       decision_of [4];
+    real       out_of [CHANNELS];
+    wire       decision_of [CHANNELS];
     real       out;
 
     always_comb out = out_of[channel];
@@ -116,14 +140,10 @@ module sequencer_tb;
     );
 
     // One model a channel of channel_t, the nominal one first
-    for (genvar index = 0; index < 4; index++) begin : channels
-        localparam real ZT_LOW_FACTOR = index == RAISED  ? ZT_LOW_RAISED  :
-                                        index == LOWERED ? ZT_LOW_LOWERED :
-                                        index == FAR     ? ZT_LOW_FAR     : 1.0;
-
+    for (genvar index = 0; index < CHANNELS; index++) begin : channels
         cmut_rx_model #(
             .STEP_S     (SAMPLE_STEP_NS * 1.0e-9),
-            .ZT_LOW_OHM (ZT_LOW_FACTOR * ZT_LOW_FIT_OHM)
+            .ZT_LOW_OHM (zt_low_factor(index) * ZT_LOW_FIT_OHM)
         ) channel (
             .sample_clk (sample_clk),
             .i_in       (i_in),
@@ -229,8 +249,8 @@ module sequencer_tb;
     endfunction
 
     // (high, VTH_A), (high, VTH_B), (low, VTH_A), (low, VTH_B), then the
-    // upper and lower ratio steps, at high gain and CODE_HIGH in cycles 0
-    // to 2 and at low gain and the ratio code after them
+    // two ratio steps, at low gain and RATIO_CODE in cycles 0 to 2 and at
+    // high gain and CODE_HIGH after them, THSEL following bit 0 of the step
     function automatic void check_step(input int cycle, input int step, input int position);
         logic       want_gain;
         logic [3:0] want_code;
@@ -240,7 +260,7 @@ module sequencer_tb;
             want_code = step < 2 ? code_high : code_low;
         end else if (position < CAPTURE_CYCLES) begin
             want_gain = 1'b0;
-            want_code = step == FIRST_RATIO ? RATIO_LOWER_CODE : RATIO_UPPER_CODE;
+            want_code = RATIO_CODE;
         end else begin
             want_gain = 1'b1;
             want_code = code_high;
@@ -248,7 +268,7 @@ module sequencer_tb;
 
         check_bit("TEST_EN", cycle, test_en, 1'b1);
         check_bit("GAIN_HI", cycle, gain_hi, want_gain);
-        check_bit("THSEL",   cycle, thsel,   !ratio_step(step) && step % 2 == 1);
+        check_bit("THSEL",   cycle, thsel,   step % 2 == 1);
         check_bit("RATIO",   cycle, ratio,   ratio_step(step));
         check_bit("CAPTURE over the rise", cycle, capture_at_rise,
                   ratio_step(step) && position >= CAPTURE_OPEN && position <= CAPTURE_CLOSE);
@@ -286,6 +306,10 @@ module sequencer_tb;
 
     function automatic real threshold_gap(input int step);
         return VTREF_V - ((step % 2 == 1) ? VTH_B_V : VTH_A_V);
+    endfunction
+
+    function automatic real ratio_scale(input int step);
+        return (step % 2 == 1) ? RATIO_SCALE_B : RATIO_SCALE_A;
     endfunction
 
     // ------------------------------------------------------------------
@@ -381,7 +405,8 @@ module sequencer_tb;
                     force_value = pattern[g];
                     reference   = pattern[g];
                 end else begin
-                    reference = out_step > (ratio_step(step) ? held : threshold_gap(step));
+                    reference = out_step > (ratio_step(step) ? ratio_scale(step) * held
+                                                             : threshold_gap(step));
                     if (position >= WAIT_CYCLES)
                         level_sum[step] += out_step;
                 end
@@ -432,8 +457,18 @@ module sequencer_tb;
     // Cases
     // ------------------------------------------------------------------
 
+    localparam real EDGE_SPAN = 0.01;
+
+    function automatic void check_edge_channel(input string name, input real factor, input real boundary);
+        if (factor < boundary * (1.0 - EDGE_SPAN) || factor > boundary * (1.0 + EDGE_SPAN))
+            fail($sformatf("%s channel x%.4f lies more than %.0f%% from its edge x%.4f",
+                           name, factor, 100.0 * EDGE_SPAN, boundary));
+    endfunction
+
     real unit_low_v;
     real upper_low_v;
+    real raised_edge;
+    real lowered_edge;
 
     initial begin
         // The off-nominal channels scale the fit that the bench copies.
@@ -455,6 +490,18 @@ module sequencer_tb;
         case_name = "nominal";
         run_sequence(WORD_PASS);
         unit_low_v = step_v[2] / CODE_LOW;
+
+        // The held step scales with the low-gain Zt, so the nominal run
+        // places both ratio edges as factors on it. Each edge channel must
+        // stay within EDGE_SPAN of its edge, or a refit leaves it testing
+        // nothing near the edge.
+        raised_edge  = step_v[4] / (RATIO_SCALE_A * held_v[4]);
+        lowered_edge = step_v[5] / (RATIO_SCALE_B * held_v[5]);
+        $display("%s: ratio edges at low-gain Zt x%.4f and x%.4f", case_name, raised_edge, lowered_edge);
+        check_edge_channel("raised inside",   ZT_LOW_RAISED_INSIDE,   raised_edge);
+        check_edge_channel("raised outside",  ZT_LOW_RAISED_OUTSIDE,  raised_edge);
+        check_edge_channel("lowered inside",  ZT_LOW_LOWERED_INSIDE,  lowered_edge);
+        check_edge_channel("lowered outside", ZT_LOW_LOWERED_OUTSIDE, lowered_edge);
 
         // codes below the window
         case_name = "CODE_HIGH 0";
@@ -501,6 +548,23 @@ module sequencer_tb;
         case_name = "low-gain Zt x1.3";
         channel   = FAR;
         run_sequence(10'b0_111001_101);
+
+        // either side of each ratio edge
+        case_name = "low-gain Zt x1.058";
+        channel   = RAISED_INSIDE;
+        run_sequence(WORD_PASS);
+
+        case_name = "low-gain Zt x1.065";
+        channel   = RAISED_OUTSIDE;
+        run_sequence(10'b0_111101_101);
+
+        case_name = "low-gain Zt x0.955";
+        channel   = LOWERED_INSIDE;
+        run_sequence(WORD_PASS);
+
+        case_name = "low-gain Zt x0.948";
+        channel   = LOWERED_OUTSIDE;
+        run_sequence(10'b0_111110_101);
         channel   = NOMINAL;
 
         // forced decisions
