@@ -4,8 +4,7 @@
 
 .param vtref=0.45 vrest=0.52 step_size=0.15
 .param period=384.615n
-.param ratio_rise={10.5 * period + 5n}
-.param capture_rise={11 * period + 5n} capture_fall={13 * period + 5n}
+.param ratio_rise={10.5 * period + 5n} capture_rise={11 * period + 5n}
 
 * supply and the regulator's 1.0 uA bias sink, one unit of its mirror
 V_supply    SUPPLY 0     {vdd}
@@ -31,8 +30,7 @@ V_high      HIGH_SOURCE    0 {vdd}
 V_low       LOW_SOURCE     0 0
 V_steer     STEER_SOURCE   0 pulse(0 {vdd} {period/2} 1n 1n {period/2 - 1n} {period})
 V_ratio     RATIO_SOURCE   0 pwl(0 0 {ratio_rise} 0 {ratio_rise + 1n} {vdd})
-V_capture   CAPTURE_SOURCE 0 pwl(0 0 {capture_rise} 0 {capture_rise + 1n} {vdd}
-+                               {capture_fall} {vdd} {capture_fall + 1n} 0)
+V_capture   CAPTURE_SOURCE 0 pulse(0 {vdd} {capture_rise} 1n 1n {2 * period - 1n} {12 * period})
 X_test      HIGH_SOURCE    TEST_EN VDD 0 logic_drive
 X_thsel     LOW_SOURCE     THSEL   VDD 0 logic_drive
 X_ratio     RATIO_SOURCE   RATIO   VDD 0 logic_drive
@@ -44,33 +42,47 @@ Xdut VDD 0 OUT VTH_A VTH_B VTREF THSEL RATIO CAPTURE STEER TEST_EN BIAS DECISION
 
 .control
 set num_threads=1
-save v(supply) v(steer) v(decision) v(vtref) v(vth_a)
+save v(supply) v(steer) v(decision) v(vtref) v(vth_a) v(ratio)
 
 * ------------------------------------------------------------------
 * Strobe plan
 * ------------------------------------------------------------------
 
 * Strobes 1 and 2 settle the threshold mode, 3 to 10 bisect VTH_A. The
-* ratio mode starts with strobe 11, tracks OUT from its fall, captures the
-* step at strobe 13, settles at 14 and bisects the compared step from 15
-* to 22.
+* ratio mode then runs as the sequencer runs it, twelve cycles a run from
+* strobe 11: CAPTURE from the fall of the first cycle to the fall of the
+* third, then nine compare cycles of one step size, of which positions 4
+* to 11 count. Each counted position keeps its own bracket on the flip,
+* and each run takes the middle of the widest bracket, so a drift along
+* the run of equal decisions shows as flips that differ by position. THSEL
+* stays low, so the held step is scaled by 20/23, and the held step is
+* 172.5 mV, so both modes flip near the same 150 mV step.
 let period = 384.615e-9
 let step_mv = 150
 let window = 24
 let searches = 8
 let first_search = 3
-let first_ratio = 15
-let strobes = first_ratio + searches - 1
+let first_ratio = 11
+let run_cycles = 12
+let first_counted = 4
+let runs = 5
+let ratio_window = 6
+let scale = 20 / 23
+let held_mv = 172.5
+let strobes = first_ratio + runs * run_cycles - 1
 let stop_total = (strobes + 0.5) * period
 let resolution_mv = 2 * window / 2^searches
 
 let lower = step_mv - window
 let upper = step_mv + window
 let flip_mv = 0
-let ratio_flip_mv = 0
 let pinned = 0
+let off_plan = 0
 let level_base_mv = 0
 let step_now_mv = step_mv
+let trial_mv = step_mv
+let position_lower = vector(run_cycles)
+let position_upper = vector(run_cycles)
 
 * ------------------------------------------------------------------
 * Strobes
@@ -89,8 +101,14 @@ while strobe <= strobes
   meas tran decision_now find v(decision) at=$&decided_at
   meas tran ref_now find v(vtref) at=$&strobe_time
   meas tran vth_now find v(vth_a) at=$&strobe_time
+  meas tran ratio_now find v(ratio) at=$&strobe_time
   let decided_one = decision_now gt half
   let level_now = 1e3 * (ref_now - vth_now)
+  let ratio_on = ratio_now gt half
+  let in_ratio = strobe ge first_ratio
+  if ratio_on ne in_ratio
+    let off_plan = off_plan + 1
+  end
   if strobe eq 1
     let level_base_mv = level_now
   end
@@ -113,39 +131,54 @@ while strobe <= strobes
     if upper gt step_mv + window - 0.05
       let pinned = pinned + 1
     end
-    let lower = step_mv - window
-    let upper = step_mv + window
+
+    * ratio brackets around the step that the threshold mode's offset
+    * predicts
+    let centre_mv = scale * held_mv + step_mv - flip_mv
+    let position_lower = 0 * position_lower + centre_mv - ratio_window
+    let position_upper = 0 * position_upper + centre_mv + ratio_window
   end
 
   * ratio search: the decision is 1 while the step exceeds the held one
   if strobe ge first_ratio
-    if decided_one
-      let upper = step_now_mv
-    else
-      let lower = step_now_mv
-    end
-  end
-  if strobe eq strobes
-    let ratio_flip_mv = 0.5 * (lower + upper)
-    if lower lt step_mv - window + 0.05
-      let pinned = pinned + 1
-    end
-    if upper gt step_mv + window - 0.05
-      let pinned = pinned + 1
+    let position = strobe - first_ratio - run_cycles * floor((strobe - first_ratio) / run_cycles)
+    if position ge first_counted
+      if decided_one
+        let position_upper[position] = step_now_mv
+      else
+        let position_lower[position] = step_now_mv
+      end
     end
   end
 
-  * next levels
+  * next levels: the held step in a run's first three cycles, then the
+  * middle of the widest counted bracket for the rest of the run
   let next_trial = 0
   let next_step = step_mv
+  if strobe ge first_ratio - 1
+    let next_step = held_mv
+  end
   if strobe ge first_search - 1
     if strobe lt first_search + searches - 1
       let next_trial = 1e-3 * (level_base_mv - 0.5 * (lower + upper))
     end
   end
   if strobe ge first_ratio - 1
-    if strobe lt strobes
-      let next_step = 0.5 * (lower + upper)
+    let next_position = strobe + 1 - first_ratio - run_cycles * floor((strobe + 1 - first_ratio) / run_cycles)
+    if next_position eq 2
+      let widest = 0
+      let index = first_counted
+      while index lt run_cycles
+        let width = position_upper[index] - position_lower[index]
+        if width gt widest
+          let widest = width
+          let trial_mv = 0.5 * (position_lower[index] + position_upper[index])
+        end
+        let index = index + 1
+      end
+    end
+    if next_position ge 3
+      let next_step = trial_mv
     end
   end
   alter V_trial dc = $&next_trial
@@ -166,22 +199,60 @@ end
 * Figures
 * ------------------------------------------------------------------
 
-* The offset is the step less the reference step at the flip, so a
-* positive offset needs a larger step to decide a 1.
+* The threshold offset is the step less the reference step at the flip,
+* and the ratio offset the compared step less the scaled held one at the
+* flip, so a positive offset needs a larger step to decide a 1. The ratio
+* mode gives the most and least of its eight positions.
 let offset_mv = step_mv - flip_mv
-let ratio_offset_mv = ratio_flip_mv - step_mv
-let offset_abs = abs(offset_mv)
-let ratio_abs = abs(ratio_offset_mv)
-let worst = offset_abs
-if ratio_abs gt offset_abs
-  let worst = ratio_abs
+let ratio_most_mv = -1e3
+let ratio_least_mv = 1e3
+let ratio_width_mv = 0
+let index = first_counted
+while index lt run_cycles
+  let position_flip = 0.5 * (position_lower[index] + position_upper[index]) - scale * held_mv
+  if position_flip gt ratio_most_mv
+    let ratio_most_mv = position_flip
+  end
+  if position_flip lt ratio_least_mv
+    let ratio_least_mv = position_flip
+  end
+  let width = position_upper[index] - position_lower[index]
+  if width gt ratio_width_mv
+    let ratio_width_mv = width
+  end
+  if position_lower[index] lt centre_mv - ratio_window + 0.01
+    let pinned = pinned + 1
+  end
+  if position_upper[index] gt centre_mv + ratio_window - 0.01
+    let pinned = pinned + 1
+  end
+  echo "comparator_offset: position $&index ratio flip $&position_flip mV"
+  let index = index + 1
+end
+let ratio_offset_mv = 0.5 * (ratio_most_mv + ratio_least_mv)
+let ratio_drift_mv = ratio_most_mv - ratio_least_mv
+let ratio_resolution_mv = 0.5 * ratio_width_mv
+let worst = abs(offset_mv)
+if abs(ratio_most_mv) gt worst
+  let worst = abs(ratio_most_mv)
+end
+if abs(ratio_least_mv) gt worst
+  let worst = abs(ratio_least_mv)
 end
 echo "threshold_offset_mv = $&offset_mv"
 echo "ratio_offset_mv = $&ratio_offset_mv"
+echo "ratio_offset_most_mv = $&ratio_most_mv"
+echo "ratio_offset_least_mv = $&ratio_least_mv"
+echo "ratio_drift_mv = $&ratio_drift_mv"
 echo "resolution_mv = $&resolution_mv"
+echo "ratio_resolution_mv = $&ratio_resolution_mv"
+if off_plan gt 0
+  echo "comparator_offset: RATIO does not follow the strobe plan"
+end
 if pinned gt 0
   echo "comparator_offset: a flip lies outside its search window"
-else
+end
+if pinned + off_plan eq 0
   echo "offset_mv = $&worst"
 end
 .endc

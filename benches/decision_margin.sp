@@ -5,14 +5,15 @@
 
 .param vcmut=0.545 vtref=0.45
 .param period=384.615n
-.param code_high=1 code_low=12
+.param code_high=1
 
-* The ratio steps start at strobe 25 and capture at strobes 27 and 35,
-* tracking OUT for a cycle before. The control section's plan must agree,
-* and it checks RATIO at each strobe.
+* The ratio steps run as the sequencer runs them, twelve cycles each from
+* strobe 25: CAPTURE from the fall of the first cycle to the fall of the
+* third, then high gain from the fourth. The control section's plan must
+* agree, and it checks RATIO at each strobe.
 .param ratio_rise={24.5 * period + 5n}
 .param first_on={25 * period + 5n} first_off={27 * period + 5n}
-.param second_on={33 * period + 5n} second_off={35 * period + 5n}
+.param second_on={37 * period + 5n} second_off={39 * period + 5n}
 
 * supply, reference, element, next stage and thresholds
 V_supply    SUPPLY 0     {vdd}
@@ -20,6 +21,13 @@ R_supply    SUPPLY VDD   1
 I_ref       VDD    IREF  10u
 V_cmut      VCMUT  0     {vcmut}
 X_element   IN VCMUT     cmut_element
+
+* The element's own current moves the compared step in the ratio steps'
+* searches. It follows the injector's pulse, on just after STEER rises and
+* off 40 ns after it falls.
+V_trim      TRIM_LEVEL 0 0
+V_trim_pulse TRIM_SHAPE 0 pulse(0 1 {period/2 + 2n} 5n 5n {period/2 + 35n} {period})
+B_trim      VCMUT IN     I = 1e-6 * v(TRIM_LEVEL) * v(TRIM_SHAPE)
 X_stage     OUT 0        next_stage
 X_thresholds VTREF VTH_A_SET VTH_B_SET 0 thresholds
 
@@ -33,7 +41,7 @@ V_high      HIGH_SOURCE    0 {vdd}
 V_steer     STEER_SOURCE   0 pulse(0 {vdd} {period/2} 1n 1n {period/2 - 1n} {period})
 V_gain      GAIN_SOURCE    0 {vdd}
 V_thsel     THSEL_SOURCE   0 0
-V_low_code  LOW_CODE       0 {code_low}
+V_low_code  LOW_CODE       0 12
 V_ratio     RATIO_SOURCE   0 pwl(0 0 {ratio_rise} 0 {ratio_rise + 1n} {vdd})
 V_capture   CAPTURE_SOURCE 0 pwl(0 0 {first_on} 0 {first_on + 1n} {vdd} {first_off} {vdd} {first_off + 1n} 0
 +                               {second_on} 0 {second_on + 1n} {vdd} {second_off} {vdd} {second_off + 1n} 0)
@@ -72,10 +80,12 @@ save v(supply) v(steer) v(decision) v(vtref) v(xdut.out_core) v(xdut.xcomparator
 * Each gain takes the VTH_A and VTH_B steps once at the bench levels. A
 * bisection of VTH_A around the measured step then finds the level where
 * the decision flips, and a shorter one of VTH_B around that flip finds it
-* through the other multiplexer path. Strobes 25 to 32 are the ratio step
-* that holds the low-gain step at code 10 and 33 to 40 the one at code 12:
-* two strobes at low gain, the capture, then five at high gain with
-* CODE_HIGH, of which the last four count.
+* through the other multiplexer path. Strobes 25 to 36 are the ratio step
+* that holds the low-gain step at the lower code and 37 to 48 the one at
+* the upper code, each as the sequencer runs it: three cycles at low gain
+* ending in the capture, then nine at high gain with CODE_HIGH, of which
+* positions 4 to 11 count. In those eight the element's current bisects
+* the compared step to the ratio step's own flip.
 let period = 384.615e-9
 let rounds = 1
 let searches_a = 6
@@ -86,9 +96,21 @@ let resolution_mv = 1e3 * window_a / 2^searches_a
 let per_gain = 2 * rounds + searches_a + searches_b
 let last_a = 2 * rounds + searches_a - 1
 let first_ratio = 2 * per_gain + 1
-let ratio_strobes = 8
+let ratio_strobes = 12
+let first_counted = 4
 let strobes = first_ratio + 2 * ratio_strobes - 1
 let stop_total = (strobes + 0.5) * period
+
+* trim searches in uA of element current, lower step then upper step
+let trim_low = vector(2)
+let trim_high = vector(2)
+let trim_low[0] = -0.3
+let trim_high[0] = 0.06
+let trim_low[1] = -0.06
+let trim_high[1] = 0.3
+let low_code = 12
+let lower_code = 12
+let upper_code = 12
 
 let step_mv = vector(2)
 let input_mv = vector(2)
@@ -97,27 +119,29 @@ let level_b_mv = vector(2)
 let flip_a_mv = vector(2)
 let flip_b_mv = vector(2)
 let held_mv = vector(2)
-let compared_least = vector(2)
-let compared_most = vector(2)
-let compared_least[0] = 1e3
-let compared_least[1] = 1e3
-let compared_most[0] = 0
-let compared_most[1] = 0
+let first_step_mv = vector(2)
+let second_step_mv = vector(2)
+let first_trim = vector(2)
+let second_trim = vector(2)
+let trim_flip = vector(2)
+let trim_lower = vector(2)
+let trim_upper = vector(2)
 let wrong = 0
-let wrong_ratio = vector(2)
-let wrong_ratio[0] = 0
-let wrong_ratio[1] = 0
 let pinned = 0
 let off_plan = 0
+let trim_now = 0
 
 * ------------------------------------------------------------------
 * Strobes
 * ------------------------------------------------------------------
 
+* The time step is held to 0.5 ns. At 1 ns the comparator's floating
+* latch side lost charge in the ratio steps at ff_hot, and the flip of the
+* step at 20/23 moved by 11 mV.
 let strobe = 1
 let stop_time = period + 70e-9
 stop when time > $&stop_time
-tran 0.5n $&stop_total 0 1n
+tran 0.5n $&stop_total 0 0.5n
 let vdd_level = v(supply)[0]
 let half = 0.5 * vdd_level
 
@@ -172,23 +196,40 @@ while strobe <= strobes
       end
     end
   else
-    * ratio steps: the held step, then the compared ones
+    * ratio steps: the held step, then the trimmed compared ones. The
+    * decision is 1 while the compared step exceeds the held one, so a
+    * 1 means the flip lies at a smaller trim.
     let ratio_index = floor((strobe - first_ratio) / ratio_strobes)
     let position = strobe - first_ratio - ratio_index * ratio_strobes
     if position eq 2
       let held_mv[ratio_index] = input_now
     end
-    if position ge 4
-      if input_now lt compared_least[ratio_index]
-        let compared_least[ratio_index] = input_now
-      end
-      if input_now gt compared_most[ratio_index]
-        let compared_most[ratio_index] = input_now
-      end
-      if ratio_index eq 0
-        let wrong_ratio[0] = wrong_ratio[0] + 1 - decided_one
+    if position eq first_counted - 1
+      let trim_lower[ratio_index] = trim_low[ratio_index]
+      let trim_upper[ratio_index] = trim_high[ratio_index]
+    end
+    if position eq first_counted
+      let first_step_mv[ratio_index] = input_now
+      let first_trim[ratio_index] = trim_now
+    end
+    if position eq first_counted + 1
+      let second_step_mv[ratio_index] = input_now
+      let second_trim[ratio_index] = trim_now
+    end
+    if position ge first_counted
+      if decided_one
+        let trim_upper[ratio_index] = trim_now
       else
-        let wrong_ratio[1] = wrong_ratio[1] + decided_one
+        let trim_lower[ratio_index] = trim_now
+      end
+    end
+    if position eq ratio_strobes - 1
+      let trim_flip[ratio_index] = 0.5 * (trim_lower[ratio_index] + trim_upper[ratio_index])
+      if trim_lower[ratio_index] lt trim_low[ratio_index] + 1e-4
+        let pinned = pinned + 1
+      end
+      if trim_upper[ratio_index] gt trim_high[ratio_index] - 1e-4
+        let pinned = pinned + 1
       end
     end
   end
@@ -199,6 +240,7 @@ while strobe <= strobes
   let next_trial_b = 0
   let next_gain = 1
   let next_code = 0
+  let next_trim = 0
   if strobe lt first_ratio
     if position lt 2 * rounds - 1
       let next_thsel = 1 - at_b
@@ -238,19 +280,28 @@ while strobe <= strobes
     end
     if strobe ge per_gain
       let next_gain = 0
-      let next_code = 12
+      let next_code = low_code
     end
     if strobe eq first_ratio - 1
-      let next_code = 10
+      let next_code = lower_code
     end
   else
+    * THSEL follows the step's index, as in the sequencer
+    let next_thsel = ratio_index
     if position lt 2
       let next_gain = 0
-      let next_code = 10 + 2 * ratio_index
+      let next_code = lower_code + ratio_index * (upper_code - lower_code)
+    else
+      let next_trim = 0.5 * (trim_low[ratio_index] + trim_high[ratio_index])
+      if position ge first_counted
+        let next_trim = 0.5 * (trim_lower[ratio_index] + trim_upper[ratio_index])
+      end
     end
     if position eq ratio_strobes - 1
       let next_gain = 0
-      let next_code = 12
+      let next_code = upper_code
+      let next_thsel = 1
+      let next_trim = 0
     end
   end
   let gain_level = next_gain * vdd_level
@@ -260,6 +311,8 @@ while strobe <= strobes
   alter V_thsel dc = $&thsel_level
   alter V_trial_a dc = $&next_trial_a
   alter V_trial_b dc = $&next_trial_b
+  alter V_trim dc = $&next_trim
+  let trim_now = next_trim
 
   let strobe = strobe + 1
   if strobe <= strobes
@@ -275,10 +328,11 @@ end
 * ------------------------------------------------------------------
 
 * The decision is 1 while the step exceeds the level, so VTH_A has margin
-* up to its flip and VTH_B from its own. The ratio steps have no level to
-* search, so their margin is the distance of the high-gain step from the
-* held one, corrected by the offset that the high-gain search found. A
-* wrong decision counts as negative margin in its own figure.
+* up to its flip and VTH_B from its own. A ratio step's margin is the
+* element current at its own flip, turned into OUT's step by the change
+* of the compared step between the first two counted trims. The lower step must
+* decide 1 at zero trim and the upper step 0, so each margin is positive
+* when the part passes.
 let margin_a = flip_a_mv - level_a_mv
 let margin_b = level_b_mv - flip_b_mv
 let offset_mv = input_mv - flip_a_mv
@@ -294,20 +348,21 @@ if wrong gt 0
     let margin_least = -resolution_mv
   end
 end
+let mv_per_ua = (second_step_mv - first_step_mv) / (second_trim - first_trim)
+let compared_mv = first_step_mv - mv_per_ua * first_trim
 let ratio_each = vector(2)
-let ratio_each[0] = compared_least[0] - held_mv[0] - offset_mv[0]
-let ratio_each[1] = held_mv[1] - compared_most[1] + offset_mv[0]
-let ratio_index = 0
-while ratio_index lt 2
-  if wrong_ratio[ratio_index] gt 0
-    if ratio_each[ratio_index] gt -resolution_mv
-      let ratio_each[ratio_index] = -resolution_mv
-    end
-  end
-  let ratio_index = ratio_index + 1
-end
-let ratio_lower_db = 20 * log10(10 * compared_least[0] / held_mv[0])
-let ratio_upper_db = 20 * log10(12 * compared_most[1] / held_mv[1])
+let ratio_each[0] = -mv_per_ua[0] * trim_flip[0]
+let ratio_each[1] = mv_per_ua[1] * trim_flip[1]
+let ratio_resolution_mv = vector(2)
+let ratio_resolution_mv[0] = 0.5 * mv_per_ua[0] * (trim_upper[0] - trim_lower[0])
+let ratio_resolution_mv[1] = 0.5 * mv_per_ua[1] * (trim_upper[1] - trim_lower[1])
+let ratio_lower_db = 20 * log10(lower_code * compared_mv[0] / held_mv[0])
+let ratio_upper_db = 20 * log10(upper_code * compared_mv[1] / held_mv[1])
+
+* The window's edges as the gain ratio, per unit of injected current, at
+* which each ratio step flips
+let edge_lower_db = 20 * log10(lower_code * (compared_mv[0] - ratio_each[0]) / held_mv[0])
+let edge_upper_db = 20 * log10(upper_code * (compared_mv[1] + ratio_each[1]) / held_mv[1])
 
 let figure = step_mv[0]
 echo "step_high_mv = $&figure"
@@ -331,12 +386,16 @@ let figure = level_b_mv[0]
 echo "level_b_mv = $&figure"
 let figure = held_mv[0]
 echo "held_lower_mv = $&figure"
-let figure = compared_least[0]
+let figure = compared_mv[0]
 echo "compared_lower_mv = $&figure"
 let figure = held_mv[1]
 echo "held_upper_mv = $&figure"
-let figure = compared_most[1]
+let figure = compared_mv[1]
 echo "compared_upper_mv = $&figure"
+let figure = mv_per_ua[0]
+echo "trim_mv_per_ua = $&figure"
+let figure = ratio_resolution_mv[0]
+echo "ratio_resolution_mv = $&figure"
 echo "gain_ratio_lower_db = $&ratio_lower_db"
 echo "gain_ratio_upper_db = $&ratio_upper_db"
 let figure = margin_each[0]
@@ -352,8 +411,6 @@ echo "margin_ratio_lower_mv = $&figure"
 let figure = ratio_each[1]
 echo "margin_ratio_upper_mv = $&figure"
 echo "wrong_decisions = $&wrong"
-let figure = wrong_ratio[0] + wrong_ratio[1]
-echo "wrong_ratio_decisions = $&figure"
 if off_plan gt 0
   echo "decision_margin: RATIO does not follow the strobe plan"
 end
@@ -366,6 +423,8 @@ if pinned + off_plan eq 0
   echo "ratio_lower_margin_mv = $&figure"
   let figure = ratio_each[1]
   echo "ratio_upper_margin_mv = $&figure"
+  echo "edge_lower_db = $&edge_lower_db"
+  echo "edge_upper_db = $&edge_upper_db"
 end
 .endc
 .end

@@ -23,12 +23,15 @@ XKN2   KS       TEST_EN  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.84  L=0.1
 XKQP   STEER_T  STEER_N  VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
 XKQN   STEER_T  STEER_N  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
 
-* The latch resets while STEER is high and in receive, and decides on
-* STEER's fall.
+* The latch decides on STEER's fall and resets as HOLD falls, so its
+* reset kick on the latch side lands while that side is still zeroed. The
+* output latch keeps the decision.
 XRP1   RST      STEER_N  VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
 XRP2   RST      TEST_EN  VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XRP3   RST      SETTLE   VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
 XRN1   RST      STEER_N  RS     VSS   sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.24   as=0.24   pd=2.26   ps=2.26
-XRN2   RS       TEST_EN  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XRN2   RS       TEST_EN  RT     VSS   sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XRN3   RT       SETTLE   VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.24   as=0.24   pd=2.26   ps=2.26
 
 * ------------------------------------------------------------------
 * Phase timing
@@ -75,12 +78,47 @@ XZP4   ZERO     PHASE_L  ZA     VDD   sky130_fd_pr__pfet_01v8      W=1.68  L=0.2
 XZN3   ZERO     STEER_T  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.24   as=0.24   pd=2.26   ps=2.26    $ fast fall at STEER's rise
 XZN4   ZERO     PHASE_L  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
 
+* LATE rises about 110 ns after STEER's fall, when 1.0 uA has discharged
+* LT, and falls as STEER rises. It ends the latch side's zeroing and parks
+* the preamplifier, so that the gates are released with the pair in one
+* state in every mode.
+XWP    LT       STEER_N  VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XWN    LT       STEER_N  LD     VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
+XWS    LD       NB       VSS    VSS   sky130_fd_pr__nfet_01v8      W=1     L=2     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 1.0 uA discharge
+XWR    LT       TEST_EN  VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26    $ holds LT high in receive
+XCW    LT       VSS      sky130_fd_pr__cap_mim_m3_1  W=6.5  L=6.5                                                        $ 90 fF, 100 to 125 ns with the gate load
+
+* slow ramp, long devices
+XWP1   LATE     LT       VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.5   ad=0.24   as=0.24   pd=2.26   ps=2.26
+XWN1   LATE     LT       VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.5   ad=0.12   as=0.12   pd=1.42   ps=1.42
+XWP2   LATE_N   LATE     VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XWN2   LATE_N   LATE     VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
+
+* LATE_D follows LATE through three slow gates, so the preamplifier parks
+* only after the latch side's switches have opened.
+XWP3   LATE_B   LATE_N   VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.5   ad=0.24   as=0.24   pd=2.26   ps=2.26
+XWN3   LATE_B   LATE_N   VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.5   ad=0.12   as=0.12   pd=1.42   ps=1.42
+XWP4   LATE_C   LATE_B   VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.5   ad=0.24   as=0.24   pd=2.26   ps=2.26
+XWN4   LATE_C   LATE_B   VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.5   ad=0.12   as=0.12   pd=1.42   ps=1.42
+XWP5   LATE_D   LATE_C   VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.5   ad=0.24   as=0.24   pd=2.26   ps=2.26
+XWN5   LATE_D   LATE_C   VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.5   ad=0.12   as=0.12   pd=1.42   ps=1.42
+
 * ------------------------------------------------------------------
 * Mode decode
 * ------------------------------------------------------------------
 
 XMP1   RATIO_N  RATIO    VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
 XMN1   RATIO_N  RATIO    VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
+XMP34  RATIO_P  RATIO_N  VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN34  RATIO_P  RATIO_N  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
+
+* SCALE = RATIO and not THSEL, from NOR(RATIO_N, THSEL)
+XMP35  SC       RATIO_N  VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMP36  SCALE    THSEL    SC     VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN35  SCALE    RATIO_N  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
+XMN36  SCALE    THSEL    VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
+XMP37  SCALE_N  SCALE    VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN37  SCALE_N  SCALE    VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
 
 * Held zero: in ratio mode the reference side and the output storage are
 * zeroed only while CAPTURE is high, so the held step survives the
@@ -107,6 +145,40 @@ XMN18  SZERO_N  ZERO     MV     VSS   sky130_fd_pr__nfet_01v8      W=0.84  L=0.1
 XMN19  MV       VDD      VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.24   as=0.24   pd=2.26   ps=2.26
 XMP20  SZERO    SZERO_N  VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
 XMN20  SZERO    SZERO_N  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
+
+* Latch side zeroed while HZERO is high, until LATE
+XMP25  LZERO_N  HZERO    VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMP26  LZERO_N  LATE_N   VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN25  LZERO_N  HZERO    ML     VSS   sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN26  ML       LATE_N   VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMP27  LZERO    LZERO_N  VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN27  LZERO    LZERO_N  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
+
+* PARK = SZERO_D and (LATE_D or HELD). With the held side not zeroed the
+* preamplifier parks through the whole zeroing phase, so the floating
+* latch side rests at one level on both sides and any leak is common.
+XMP28  SZERO_B  SZERO    VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN28  SZERO_B  SZERO    VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
+XMP29  SZERO_D  SZERO_B  VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN29  SZERO_D  SZERO_B  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
+XMP30  PARK_N   SZERO_D  VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMP31  PARK_N   LATE_D   MJ     VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMP38  MJ       HELD     VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN30  PARK_N   SZERO_D  MK     VSS   sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN31  MK       LATE_D   VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN38  MK       HELD     VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMP32  PARK     PARK_N   VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN32  PARK     PARK_N   VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
+
+* Dummy zero: while the held side is not zeroed, DZERO fires a half-size
+* dummy on VCM with HZERO's timing, so VCM takes the same charge as the
+* signal gate is released in every mode.
+XMP22  DZERO_N  ZERO     VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMP23  DZERO_N  HELD     VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN22  DZERO_N  ZERO     MD     VSS   sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN23  MD       HELD     VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMP24  DZERO    DZERO_N  VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN24  DZERO    DZERO_N  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
 
 * reference plate to VTREF: PHASE low and RATIO low
 XMP7   REST_N   PHASE_N  VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
@@ -137,6 +209,8 @@ XMN15  TD       STEER_T  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.84  L=0.1
 XMN16  TD       ZERO     VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.24   as=0.24   pd=2.26   ps=2.26
 XMP17  TRACK    TRACK_N  VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
 XMN17  TRACK    TRACK_N  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
+XMP33  TRACK_B  TRACK    VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMN33  TRACK_B  TRACK    VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
 
 * ------------------------------------------------------------------
 * Threshold multiplexer
@@ -155,10 +229,59 @@ XGBP   VTH      THSEL_N  VTH_B  VDD   sky130_fd_pr__pfet_01v8      W=1     L=0.1
 * ------------------------------------------------------------------
 
 * OUT reaches its sampling capacitor only in test mode, so in receive the
-* TIA sees one switch's junction and not 0.25 pF.
-XSO    SIG      TEST_EN  OUT    VSS   sky130_fd_pr__nfet_01v8      W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 8 kOhm, 2 ns into the 0.25 pF
-XCS    GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=11  L=11                                                          $ 0.25 pF, kT/C 0.13 mV
-XCR    GR       REF      sky130_fd_pr__cap_mim_m3_1  W=11  L=11                                                          $ matches XCS, so the steps scale alike
+* TIA sees one switch's junction and not 0.26 pF.
+XSO    SIG      TEST_EN  OUT    VSS   sky130_fd_pr__nfet_01v8      W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 8 kOhm, 2 ns into the 0.26 pF
+
+* Both sampling capacitors are 23 equal units, so their ratio holds at
+* every capacitor corner. In the ratio mode the held side parks one unit
+* (REF_A) on VTREF, and with THSEL low two more (REF_B), so the held step
+* reaches GR scaled by 22/23 or 20/23.
+XCS1   GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24  $ 11.4 fF a unit, 0.26 pF in all
+XCS2   GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCS3   GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCS4   GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCS5   GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCS6   GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCS7   GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCS8   GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCS9   GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCS10  GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCS11  GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCS12  GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCS13  GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCS14  GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCS15  GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCS16  GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCS17  GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCS18  GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCS19  GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCS20  GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCS21  GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCS22  GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCS23  GS       SIG      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCR1   GR       REF      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24  $ matches XCS unit for unit
+XCR2   GR       REF      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCR3   GR       REF      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCR4   GR       REF      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCR5   GR       REF      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCR6   GR       REF      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCR7   GR       REF      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCR8   GR       REF      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCR9   GR       REF      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCR10  GR       REF      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCR11  GR       REF      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCR12  GR       REF      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCR13  GR       REF      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCR14  GR       REF      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCR15  GR       REF      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCR16  GR       REF      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCR17  GR       REF      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCR18  GR       REF      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCR19  GR       REF      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCR20  GR       REF      sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCR21  GR       REF_B    sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24  $ parked with THSEL low
+XCR22  GR       REF_B    sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24
+XCR23  GR       REF_A    sky130_fd_pr__cap_mim_m3_1  W=2.24  L=2.24  $ parked in the ratio mode
 XCH    REF      VSS      sky130_fd_pr__cap_mim_m3_1  W=32  L=32                                                          $ 2 pF holds the captured step
 
 * The threshold switches are long, so the held plate leaks little at
@@ -168,12 +291,21 @@ XCH    REF      VSS      sky130_fd_pr__cap_mim_m3_1  W=32  L=32                 
 XSR    REF      TO_REST  VTREF  VSS   sky130_fd_pr__nfet_01v8      W=4     L=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
 XST    REF      TO_LEVEL VTH    VSS   sky130_fd_pr__nfet_01v8      W=4     L=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
 XSC    REF      TRACK    SIG    VSS   sky130_fd_pr__nfet_01v8      W=1     L=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 25 ns with XSO into the held plate
+XSD    REF      TRACK_B  REF    VSS   sky130_fd_pr__nfet_01v8      W=0.5   L=0.5   ad=0.15   as=0.15   pd=1.58   ps=1.58    $ half of XSC, turns on as XSC opens and takes its charge back
 
 * Zeroing switches, one size for both sides so their charge cancels. Long
 * gates keep the held side's leakage to a fraction of a mV over a step.
 * They are wide because VCM leaves them 0.1 V of overdrive at ss_cold.
 XZS    GS       SZERO    VCM    VSS   sky130_fd_pr__nfet_01v8      W=1     L=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
 XZR    GR       HZERO    VCM    VSS   sky130_fd_pr__nfet_01v8      W=1     L=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XZD    VCM      DZERO    VCM    VSS   sky130_fd_pr__nfet_01v8      W=0.5   L=1     ad=0.15   as=0.15   pd=1.58   ps=1.58    $ dummy of XZR, both ends on VCM
+
+* Held-step scale. The parked units' plates sit on VTREF, which is still
+* in the ratio mode, and rejoin REF in the threshold mode.
+XQA1   REF_A    RATIO_N  REF    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
+XQA2   REF_A    RATIO_P  VTREF  VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
+XQB1   REF_B    SCALE_N  REF    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
+XQB2   REF_B    SCALE    VTREF  VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
 
 * ------------------------------------------------------------------
 * Preamplifier
@@ -196,6 +328,13 @@ XPT3   PT       BIAS     VDD    VDD   sky130_fd_pr__pfet_01v8      W=2     L=4  
 XPT4   PT       BIAS     VDD    VDD   sky130_fd_pr__pfet_01v8      W=2     L=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XPW    PS       TEN_N    PT     VDD   sky130_fd_pr__pfet_01v8      W=2     L=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
+* Parked, the pair's source and drains sit at VSS, so each gate is
+* released with its device off and in one state, whatever the other gate
+* holds.
+XKPS   PS       PARK     VSS    VSS   sky130_fd_pr__nfet_01v8      W=1     L=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ sinks the 4 uA tail
+XKPA   DS1      PARK     VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
+XKPB   DR1      PARK     VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
+
 XPA    DS1      GS       PS     VDD   sky130_fd_pr__pfet_01v8_lvt  W=16    L=1     ad=4.64   as=4.64   pd=32.58  ps=32.58   $ near weak inversion at 2 uA, L against DIBL
 XPB    DR1      GR       PS     VDD   sky130_fd_pr__pfet_01v8_lvt  W=16    L=1     ad=4.64   as=4.64   pd=32.58  ps=32.58
 
@@ -211,12 +350,13 @@ XRB4   RB3      VSS      VSS    sky130_fd_pr__res_high_po  W=0.35  L=52
 
 * Output offset storage. The latch side rests at VCM too, so the pair's
 * full swing in the compare cycles keeps it above ground, where the switch
-* junctions would conduct. The capacitors are large because the latch's
-* input capacitance pumps charge into them in every cycle that they float.
-XCA    LS       DS1      sky130_fd_pr__cap_mim_m3_1  W=22  L=22                                                          $ 1 pF, thirty times the latch gate
-XCB    LR       DR1      sky130_fd_pr__cap_mim_m3_1  W=22  L=22
-XZLS   LS       HZERO    VCM    VSS   sky130_fd_pr__nfet_01v8      W=2     L=1     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 25 ns into 1 pF at ss_cold
-XZLR   LR       HZERO    VCM    VSS   sky130_fd_pr__nfet_01v8      W=2     L=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
+* junctions would conduct. The capacitors are small enough for the 200 kOhm
+* loads to store the offset within the zeroing phase. The latch resets
+* while this side is still zeroed, so its kick is stored with the offset.
+XCA    LS       DS1      sky130_fd_pr__cap_mim_m3_1  W=11  L=11                                                          $ 0.25 pF, 50 ns with the 200 kOhm load
+XCB    LR       DR1      sky130_fd_pr__cap_mim_m3_1  W=11  L=11
+XZLS   LS       LZERO    VCM    VSS   sky130_fd_pr__nfet_01v8      W=2     L=1     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 7 ns into 0.28 pF at ss_cold, long against leakage
+XZLR   LR       LZERO    VCM    VSS   sky130_fd_pr__nfet_01v8      W=2     L=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ------------------------------------------------------------------
 * Latch
@@ -304,5 +444,15 @@ CW22   ZERO     VSS  3f
 CW23   HZERO    VSS  3f
 CW25   SZERO    VSS  2f
 CW24   HOLD     VSS  1f
+CW27   LT       VSS  1f
+CW28   LZERO    VSS  2f
+CW29   PARK     VSS  3f
+CW30   DZERO    VSS  1f
+
+* held-step scale, the parked plates and their select lines
+CW31   REF_A    VSS  1f
+CW32   REF_B    VSS  1f
+CW33   SCALE    VSS  1f
+CW34   SCALE_N  VSS  1f
 
 .ends comparator

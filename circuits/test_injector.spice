@@ -19,8 +19,17 @@ XMR2  BIAS VSS  REF2 VDD sky130_fd_pr__pfet_01v8 W=8    L=0.5  ad=2.32 as=2.32 p
 XMOFF BIAS TEST_EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ parks the mirror at VDD in receive
 
 * unit sources, 1.0 uA each
-XMU1  SRC0 BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 8 um2 a unit for mismatch
-XMU2  SRC1 BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Bit 0 alone sets the high-gain step of the self-test's ratio steps, so
+* it is two parallel pairs in series: one unit's current with half its
+* mismatch. The lower pair has a well of its own on U0M, because with the
+* wells on VDD the body effect leaves a stack short (four in series read
+* 6.6% low at tt). W is trimmed to stay within 0.6% of a unit at the
+* three corners.
+XMU1A SRC0 BIAS U0M  U0M sky130_fd_pr__pfet_01v8 W=1.88 L=4 ad=0.55 as=0.55 pd=4.46 ps=4.46
+XMU1B SRC0 BIAS U0M  U0M sky130_fd_pr__pfet_01v8 W=1.88 L=4 ad=0.55 as=0.55 pd=4.46 ps=4.46
+XMU1C U0M  BIAS VDD  VDD sky130_fd_pr__pfet_01v8 W=1.88 L=4 ad=0.55 as=0.55 pd=4.46 ps=4.46
+XMU1D U0M  BIAS VDD  VDD sky130_fd_pr__pfet_01v8 W=1.88 L=4 ad=0.55 as=0.55 pd=4.46 ps=4.46
+XMU2  SRC1 BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 8 um2 a unit for mismatch
 XMU3  SRC1 BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMU4  SRC2 BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMU5  SRC2 BIAS VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

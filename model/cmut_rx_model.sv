@@ -6,7 +6,7 @@
 // power-up and the regulator, the comparator's noise, metastability and
 // zeroing (what offset remains is one fixed OFFSET_V), droop of its rest
 // and held samples, CAPTURE's arrival time after STEER's fall, error of
-// the ratio scales (exactly 26/30 and 29/30 here), injector mismatch, and
+// the ratio scales (exactly 20/23 and 22/23 here), injector mismatch, and
 // flicker noise below the band.
 //
 // The defaults are the fit of the model bench (model/bench.py) at tt on
@@ -51,8 +51,8 @@ module cmut_rx_model #(
 
     localparam real PI            = 3.14159265358979323846;
     localparam real PREWARP_HZ    = 2.6e6;
-    localparam real RATIO_SCALE_A = 26.0 / 30.0;
-    localparam real RATIO_SCALE_B = 29.0 / 30.0;
+    localparam real RATIO_SCALE_A = 20.0 / 23.0;
+    localparam real RATIO_SCALE_B = 22.0 / 23.0;
 
     // ------------------------------------------------------------------
     // Loop of the selected gain

@@ -19,8 +19,8 @@ module sequencer_tb;
     localparam logic [3:0] CODE_HIGH        = 4'd1;
     localparam logic [3:0] CODE_LOW         = 4'd12;
     localparam logic [3:0] RATIO_CODE       = 4'd12;
-    localparam real        RATIO_SCALE_A    = 26.0 / 30.0;
-    localparam real        RATIO_SCALE_B    = 29.0 / 30.0;
+    localparam real        RATIO_SCALE_A    = 20.0 / 23.0;
+    localparam real        RATIO_SCALE_B    = 22.0 / 23.0;
 
     localparam int STEPS          = 6;
     localparam int FIRST_RATIO    = 4;
@@ -42,17 +42,17 @@ module sequencer_tb;
 
     // Off-nominal channels, as factors on the model's fitted low-gain Zt.
     // 1.15 and 0.85 move only the ratio steps, 1.3 also lifts the low-gain
-    // step over VTH_B. The fit puts step 4's edge at x1.0615 and step 5's
-    // at x0.9517, and the edge channels sit about 0.5 mV of compared step
+    // step over VTH_B. The fit puts step 4's edge at x1.0579 and step 5's
+    // at x0.9618, and the edge channels sit about 0.5 mV of compared step
     // either side of them.
     localparam real ZT_LOW_FIT_OHM         = 1.390801e+04;
     localparam real ZT_LOW_RAISED          = 1.15;
     localparam real ZT_LOW_LOWERED         = 0.85;
     localparam real ZT_LOW_FAR             = 1.3;
-    localparam real ZT_LOW_RAISED_INSIDE   = 1.058;
-    localparam real ZT_LOW_RAISED_OUTSIDE  = 1.065;
-    localparam real ZT_LOW_LOWERED_INSIDE  = 0.955;
-    localparam real ZT_LOW_LOWERED_OUTSIDE = 0.948;
+    localparam real ZT_LOW_RAISED_INSIDE   = 1.0545;
+    localparam real ZT_LOW_RAISED_OUTSIDE  = 1.0615;
+    localparam real ZT_LOW_LOWERED_INSIDE  = 0.965;
+    localparam real ZT_LOW_LOWERED_OUTSIDE = 0.9585;
 
     typedef enum int {
         NOMINAL, RAISED, LOWERED, FAR,
