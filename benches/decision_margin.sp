@@ -3,6 +3,11 @@
 .include fixture.spice
 .include ../circuits/cmut_rx.spice
 
+* Gear integration. With the trapezoidal rule and a 1 ns step the
+* comparator's floating latch side lost charge in the ratio steps at
+* ff_hot, and the flip of the step at 20/23 moved by 11 mV.
+.option method=gear
+
 .param vcmut=0.545 vtref=0.45
 .param period=384.615n
 .param code_high=1
@@ -135,13 +140,10 @@ let trim_now = 0
 * Strobes
 * ------------------------------------------------------------------
 
-* The time step is held to 0.5 ns. At 1 ns the comparator's floating
-* latch side lost charge in the ratio steps at ff_hot, and the flip of the
-* step at 20/23 moved by 11 mV.
 let strobe = 1
 let stop_time = period + 70e-9
 stop when time > $&stop_time
-tran 0.5n $&stop_total 0 0.5n
+tran 0.5n $&stop_total 0 1n
 let vdd_level = v(supply)[0]
 let half = 0.5 * vdd_level
 

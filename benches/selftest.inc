@@ -5,6 +5,10 @@
 .include fixture.spice
 .include ../circuits/cmut_rx.spice
 
+* Gear integration, as in the decision_margin bench: the trapezoidal rule
+* loses charge on the comparator's floating latch side at long steps.
+.option method=gear
+
 .param vcmut=0.545 vtref=0.45
 .param period=384.615n por_release=2u start_time=4u
 
