@@ -6,15 +6,25 @@ import re
 import subprocess
 
 
-def run_deck(folder, name, deck):
-    """Runs DECK in ngspice in FOLDER and returns the figures 'name = value' it printed."""
+def deck_output(folder, name, deck):
+    """Runs DECK in ngspice in FOLDER and returns the lines it printed."""
     path = folder / name
     path.write_text(deck + "\n")
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
                             cwd=folder, timeout=120)
+    return result.stdout.splitlines()
+
+
+def figures_in(lines):
+    """The figures 'name = value' among LINES."""
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in lines:
         match = re.match(r"^(\w+) = ([-+0-9.eE]+)\s*$", line)
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+def run_deck(folder, name, deck):
+    """Runs DECK in ngspice in FOLDER and returns the figures 'name = value' it printed."""
+    return figures_in(deck_output(folder, name, deck))
