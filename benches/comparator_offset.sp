@@ -144,9 +144,13 @@ while strobe <= strobes
     let position = strobe - first_ratio - run_cycles * floor((strobe - first_ratio) / run_cycles)
     if position ge first_counted
       if decided_one
-        let position_upper[position] = step_now_mv
+        if step_now_mv lt position_upper[position]
+          let position_upper[position] = step_now_mv
+        end
       else
-        let position_lower[position] = step_now_mv
+        if step_now_mv gt position_lower[position]
+          let position_lower[position] = step_now_mv
+        end
       end
     end
   end

@@ -259,63 +259,54 @@ spread, so a gain step outside about 15 to 30 dB was needed to fail.
 4.2 Offset-cancelled comparator
 -------------------------------
 
-The comparator now samples OUT's step on STEER's two phases. OUT reaches
-SIG, the plate of the signal side's sampling capacitor, through a switch
-that is on in test mode, and REF, the plate of the reference side's, is
-switched between VTREF and the selected threshold. While STEER is low and a
-delay of about 35 ns after its fall has run out, the comparator zeroes: the
-gates of its preamplifier, GS and GR, are held at VCM (an nfet diode at
-0.6 to 0.8 V), and so is the latch side of its output coupling capacitors,
-while REF sits at VTREF. OUT's rest level is thus stored on the signal
-capacitor and the preamplifier's offset, times its gain, on the coupling
-capacitors. When STEER rises the zeroing switches open, and about 1 ns
-later REF moves to the threshold. GS follows OUT's step and GR the
-threshold's, and the latch decides on STEER's fall as before. A larger
-step than VTREF minus the threshold gives a 1.
+The comparator samples OUT's step on STEER's two phases. OUT reaches SIG,
+the plate of the signal side's sampling capacitor, through a switch that is
+on in test mode, and REF, the plate of the reference side's, is switched
+between VTREF and the selected threshold. Each sampling capacitor is 23
+equal MIM units (0.26 pF). The latch decides on STEER's fall. HOLD falls
+about 35 ns later, which resets the StrongARM (the NOR latch keeps the
+decision) and starts the zeroing phase: the preamplifier's gates, GS and GR,
+are held at VCM (an nfet diode at 0.6 to 0.8 V), the latch side of its
+output coupling capacitors (LS and LR) is held at VCM too, and REF returns
+to VTREF. The preamplifier's offset, times its gain, is stored on the
+coupling capacitors when LATE rises, 91 to 120 ns after STEER's fall. The
+preamplifier is then parked, with its common source and both drains pulled
+to VSS, and the gates are released at STEER's rise with both pair devices
+off. The park ends two gates later, REF moves to the threshold about 1 ns
+after the release, and GS follows OUT's step while GR follows the
+threshold's. A larger step than VTREF minus the threshold gives a 1.
 
 In the ratio mode the reference side holds a step instead. While RATIO and
 CAPTURE are high, REF tracks SIG onto a 2 pF hold capacitor, and its switch
 opens at STEER's fall, so GR keeps the step of that cycle. CAPTURE is high
 for two cycles, so REF already follows OUT when the captured cycle begins.
-The reference side and the coupling capacitors are then no longer zeroed,
-while GS is zeroed in every cycle, so the following steps are compared with
-the held one. The preamplifier's offset stays stored from the capture
-cycle, in which both gates were zeroed together. The sequencer captures the
-low-gain step and compares the high-gain step with it (section 4.5).
+The reference side and the latch side are then no longer zeroed, while GS
+is zeroed in every cycle, so the following steps are compared with the
+held one. In the ratio mode one unit of the reference side's capacitor has
+its plate on VTREF instead of REF, and with THSEL low two more, so GR
+receives 22/23 or 20/23 of the held step. The sequencer holds the low-gain
+step at code 12 and compares the high-gain step at CODE_HIGH = 1 with
+20/23 of it (THSEL low) and with 22/23 of it (THSEL high), section 4.7.
+With the held side not zeroed, the preamplifier is parked through the whole
+zeroing phase, so that LS and LR rest at one level and any leakage onto
+them is common to both.
 
 The preamplifier is an lvt pfet pair near weak inversion on a 4 uA tail
-with 200 kOhm loads, a gain of 5 to 8 over the corners. The comparator
-alone gives the input-referred offsets below over 20 samples a corner
-(comparator_offset bench, ``signoff sim`` on this revision's comparator).
-The ratio mode's offset lies 1.1 to 5.6 mV above the threshold mode's in
-every sample, a systematic part that the margins of section 4.5 allow for.
-In test mode the comparator draws about 16 uA at tt, 10 uA of it in VCM's
-diode (the comparator_offset deck's supply current over two periods, a
-scratch run). In receive it draws only leakage.
+with 200 kOhm loads, a gain of 5 to 8 over the corners. In test mode the
+comparator draws about 16 uA at tt, 10 uA of it in VCM's diode. In receive
+it draws only leakage.
 
-.. list-table::
-   :header-rows: 1
+The comparator_offset bench drives the comparator alone. It bisects VTH_A
+in the threshold mode, then runs the ratio mode as the sequencer does: a
+run of twelve cycles captures a 172.5 mV step and compares nine steps of
+one size with 20/23 of it, and each of the counted positions 4 to 11 keeps
+its own bracket on the flip over five runs. The table below gives the
+comparator before the repairs of section 4.3, from the previous revision's
+20 samples a corner with its ratio search that alternated the decisions,
+and after them, from ``make mismatch`` on this revision (40 samples a
+corner, the ratio sequence above).
 
-   * - Corner
-     - Threshold mode, mean and sigma (mV)
-     - Ratio mode, mean and sigma (mV)
-     - Ratio less threshold mode (mV)
-     - Worst of both (mV)
-   * - tt
-     - -0.07, 1.47
-     - 4.93, 1.49
-     - 4.31 to 5.62
-     - 7.59
-   * - ss_cold
-     - -0.84, 1.40
-     - 1.23, 1.37
-     - 1.12 to 2.44
-     - 3.47
-   * - ff_hot
-     - 0.43, 1.77
-     - 4.44, 1.88
-     - 2.81 to 5.25
-     - 6.09
+@@OFFSETTABLE@@
 
 4.3 Failures met on the way
 ---------------------------
@@ -375,6 +366,54 @@ comparator alone, unless another bench is named.
 - Doubling the latch's device areas cut the offset from 2.2 to 1.6 mV sigma
   at tt, but the decision now takes 13 to 19 ns after STEER's fall (6 ns
   before). The sequencer's flow times DECISION 25 ns after the fall.
+- The ratio mode's offset sat 4.3 to 5.6 mV above the threshold mode's at
+  tt. Probes of GS, GR and VCM at each phase without mismatch (scratch runs
+  at tt) split it as follows. In the compare cycles GR holds the step, so
+  at the release of GS the pair was driven to one side, with XPA off and
+  DS1 near VSS, while in the capture cycle both gates were released with
+  the pair balanced. XPA's gate charge and its overlap to DS1 differ
+  between the two states, and GS ended 2.9 mV higher at the decision. The
+  hold switch XSC lowered REF by 0.96 mV when it opened, and GR by
+  0.83 mV. The remainder came from VCM, which took the charge of four
+  switches at the capture and of one in the compare cycles. The pair is
+  now parked before every release, so the gates are released with both
+  devices off in every mode, which took the difference to 2.6 mV. A
+  half-size dummy (XSD) takes back XSC's charge, the latch side's switches
+  open at LATE, long before the release, and a half-size dummy on VCM
+  (XZD) fires with HZERO's timing whenever the held side is not zeroed.
+- The first park rose one gate before the latch side's switches opened,
+  so the coupling capacitors stored the parked outputs and not the
+  preamplifier's offset. The threshold mode's sigma rose from 1.47 to
+  2.3 mV at tt. LATE_D, three slow gates after LATE, now starts the park.
+- With a 118 fF timing capacitor LATE came 159 ns after STEER's fall at
+  ss_cold, 33 ns before the release, and GS had not settled from the park
+  (3.8 mV from VCM at the release in the capture cycle, 0.2 mV in the
+  compare cycles). At 90 fF LATE comes at 102, 120 and 91 ns at tt,
+  ss_cold and ff_hot.
+- With the latch side's zeroing ending at LATE, the latch's reset at
+  STEER's rise kicked LS and LR after the offset had been stored, and the
+  threshold mode's sigma was 2.1 to 2.8 mV. The StrongARM now resets when
+  HOLD falls, while LS and LR are still zeroed, so its kick is stored with
+  the offset. The sigma fell to 0.6 to 0.8 mV (12 samples a corner).
+- The 200 kOhm loads and 1 pF coupling capacitors stored the offset with a
+  200 ns time constant, so only about half of it was stored in the
+  zeroing phase. The capacitors are now 0.25 pF (50 ns). At 0.5 and 1 pF
+  the ratio mode's sigma at ss_cold rose to 2.9 mV.
+- At 0.25 pF the floating latch side is sensitive to the simulator's time
+  step. In the decision_margin bench at ff_hot with a 1 ns step the flip of
+  the ratio step at 20/23 moved by 11 mV, and with 0.5 ns it agrees with
+  ngspice's default mode within 0.2 mV. The decision_margin and
+  comparator_offset benches run at 0.5 ns.
+- Zeroing switches three times wider moved the threshold mode's mean to
+  -1.5 mV at ss_cold and did not narrow the ratio mode's spread. They were
+  dropped.
+- Bit 0 of the injector was first made of sixteen unit devices, four in
+  series with their wells on VDD, and read 6.6% low at tt through the body
+  effect. One device of sixteen times the area (W = 8 um, L = 16 um) read
+  30% low and one of four times the area 22% low, since the kit's model
+  bins differ at those sizes. Two parallel pairs in series, the lower pair
+  in a well of its own, read 4.2% high at W = 2 um, and W = 1.88 um puts it
+  within 0.6% of a unit at the three corners.
 
 4.4 Levels
 ----------
@@ -396,79 +435,50 @@ The levels are placed as follows.
      - 1
    * - CODE_LOW
      - 12
-   * - Ratio codes
-     - 12 and 10
+   * - Ratio steps
+     - low-gain step held at code 12, high-gain step at CODE_HIGH compared
+       with 20/23 (THSEL low) and 22/23 (THSEL high) of it
 
 A good part's high-gain step is 136 to 170 mV over the three corners and
 20 samples a corner, and its low-gain step 147 to 183 mV (section 4.5).
-VTH_A lies 21 mV under the least of them and VTH_B 22 mV over the largest. The high-gain step follows
-the DC transimpedance, 8 to 9% above Zt at 2.6 MHz, so VTH_A corresponds to
-a high-gain transimpedance of 100.5 to 100.6 dBOhm at 2.6 MHz. With the
-comparator's offset at three sigma (about 5 mV) a part under
-100.0 dBOhm fails step 1 at every corner, and a part between 100.0 and
-101 dBOhm may go either way. That is the guard band of the transimpedance
-check.
+VTH_A lies 21 mV under the least of them and VTH_B 22 mV over the largest.
+The high-gain step follows the DC transimpedance, 8 to 9% above Zt at
+2.6 MHz, so VTH_A corresponds to a high-gain transimpedance of 100.5 to
+100.6 dBOhm at 2.6 MHz. With the comparator's offset at three sigma a part
+under 100.0 dBOhm fails step 1 at every corner, and a part between 100.0
+and 101 dBOhm may go either way. That is the guard band of the
+transimpedance check.
+
+Bit 0 of the injector alone sets the high-gain step of the ratio steps, so
+its current source is four unit devices, which halves its mismatch to
+about 0.9% sigma (section 4.3).
 
 4.5 Margins
 -----------
 
-The decision_margin bench runs the four threshold steps with bench logic,
-bisects each threshold to the comparator's flip, and then runs both ratio
-steps. Its figures over 20 samples a corner are given below.
+The decision_margin bench runs the channel through the self-test with bench
+logic. It takes the four threshold steps and bisects each threshold to the
+comparator's flip, then runs both ratio steps as the sequencer runs them,
+twelve cycles each: three at low gain ending in the capture, then nine at
+high gain, of which positions 4 to 11 count. In those eight cycles the
+element's own current moves the compared step, and a bisection over them
+finds the ratio step's own flip, offset and scale included. The margin of
+a ratio step is the distance of the part's compared step from that flip,
+in mV of OUT's step. The table below gives the figures of ``make mismatch``
+on this revision, 60 samples at ff_hot and 40 at tt and ss_cold.
 
-.. list-table::
-   :header-rows: 1
+@@MARGINTABLE@@
 
-   * - Figure (mV unless named)
-     - tt
-     - ss_cold
-     - ff_hot
-   * - High-gain step, code 1
-     - 148.6 to 159.1
-     - 158.1 to 170.3
-     - 136.2 to 145.0
-   * - Low-gain step, code 12
-     - 161.0 to 169.9
-     - 172.8 to 182.8
-     - 146.6 to 154.4
-   * - Low-gain step, code 10 (held)
-     - 133.9 to 141.8
-     - 143.7 to 152.7
-     - 122.1 to 128.9
-   * - Offset found by the high-gain search
-     - -2.3 to 2.3
-     - -3.8 to 2.3
-     - -3.8 to 3.8
-   * - Least margin of the four threshold steps
-     - 32.8
-     - 23.6
-     - 20.4
-   * - Least margin, ratio step at code 10
-     - 10.3
-     - 9.5
-     - 8.85
-   * - Least margin, ratio step at code 12
-     - 6.9
-     - 7.2
-     - 4.3
-   * - DC gain ratio from the ratio steps (dB)
-     - 20.57 to 21.15
-     - 20.49 to 21.10
-     - 20.63 to 21.18
+Each bound stands beside its row in signoff/cmut_rx.toml and covers only
+what the bench can't see. The threshold steps' bound (5 mV) is four sigma
+of the decision noise, 0.85 mV at ff_hot with the sampling capacitor's
+kT/C, and the search's 0.75 mV resolution. The ratio steps' bound (5 mV) is
+four sigma of 1.2 mV, because the held step's noise is sampled once and
+the compared step's in every cycle, and the 0.1 mV resolution of their
+search. The comparator's offset, its scale and every systematic part of
+the steps are inside the measured figures and in no bound.
 
-The threshold steps keep 20 mV or more at every corner, so their row holds
-with a wide margin over its 5 mV bound. The ratio steps are narrower by
-construction. Their window of 10 to 12 in DC ratio is 0.8 dB each side of
-the part's own 20.8 to 20.9 dB, about 12 to 14 mV of step at tt, and their
-spread, 2.7 to 3.1 mV sigma, comes mostly from the single injector unit of
-CODE_HIGH = 1 (the high-gain step spreads by 2.0 to 2.8 mV sigma) and the
-comparator's offset. The step at code 10 misses its 9 mV bound by 0.15 mV
-at ff_hot sample 13, and the step at code 12 meets its 4 mV bound by 0.3 mV
-at ff_hot sample 8, which is held only by the draw. A wider margin needs a
-high-gain code of more units, such as 2 against 20 and 24, which the 4-bit
-injector does not reach, or a smaller offset in the ratio mode, whose
-systematic part (1.1 to 5.6 mV above the threshold mode) is not yet
-explained.
+@@FALSEREJECT@@
 
 4.6 Noise
 ---------
@@ -478,12 +488,46 @@ density by the double sample, 4 sin^2(pi f 192 ns), and by the
 preamplifier's output pole, estimated at 15 MHz from its 200 kOhm and about
 55 fF. That gives 0.75 mV rms at tt, 0.66 mV at ss_cold and 0.84 mV at
 ff_hot. Without the pole it would be 1.53, 1.36 and 1.70 mV, since most of
-OUT's noise lies above 10 MHz. The sampling capacitors add 0.18 mV rms of
-kT/C. The bound of the decision_margin row (5 mV) is four sigma of it and
-the search's resolution. The bounds of the two ratio rows (9 and 4 mV) are
-three sigma, the resolution and, for the step at code 10, the ratio mode's
-offset above the threshold mode's, which the bench cannot see. Each
-derivation stands beside its row.
+OUT's noise lies above 10 MHz. The sampling capacitors add 0.13 mV rms of
+kT/C at ff_hot. These figures are estimates from .noise, since ngspice has
+no periodic noise analysis.
+
+4.7 The ratio window on the specification
+-----------------------------------------
+
+The ratio steps see the settled steps, which follow the gain ratio at low
+frequency, while the specification's gain step is taken at 2.6 MHz. The
+low-gain transimpedance is flat to 2.6 MHz, but the high gain falls 0.48
+to 1.01 dB over that range, so the self-test's ratio lies that much above
+the gain step, by an amount that depends on the corner. The window's edges
+are placed so that, at every corner and crossing, the window mapped to
+2.6 MHz lies inside the specification's 19 to 21 dB with three sigma of the
+test's own spread to spare. That spread is the bit-0 unit's mismatch
+(0.9%), the comparator's ratio-mode offset (about 1 mV, 0.7% of the step)
+and the decision noise, about 1.2% or 0.1 dB in all. With a droop of 0.48
+to 1.01 dB this puts the edges at 20.31 dB or above and 21.19 dB or below,
+and the scales 20/23 and 22/23 on code 12 give 20.37 and 21.20 dB.
+
+The table below maps the edges at each corner. The edges are those that
+the decision_margin bench measures without mismatch (edge_lower_db and
+edge_upper_db, the gain ratio per unit of current at each ratio step's
+flip, so the comparator's offset and the scale are included), the droop is
+the part's ratio in the same bench (gain_ratio_lower_db) less the ac
+bench's gain step at 2.6 MHz, and the mapped window is the edges less the
+droop. The runs are @@MAPRUN@@.
+
+@@MAPTABLE@@
+
+4.8 What the ratio check can't see
+----------------------------------
+
+The ratio steps compare settled steps, so they see the gain ratio at low
+frequency and nothing of the loop's bandwidth. A defect that changes only
+the high gain's bandwidth, such as open core fingers that lower the loop
+gain, moves the gain step at 2.6 MHz without moving the ratio, and the
+window mapped to 2.6 MHz holds only for the droop of a good part. Such a
+defect passes the self-test. The coverage run records the cases met so far
+(doc/corners.rst, 5).
 
 5. Logic
 ========

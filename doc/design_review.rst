@@ -234,9 +234,11 @@ doc/corners.rst and the README.
 3. Findings on the self-test
 ============================
 
-A review of the whole design found the three faults below in the
-self-test. The table gives each with the repair as built and the bench or
-run that covers it, with figures from the sign-off run of the README.
+A review of the whole design found three faults in the self-test (rows
+23 to 25), and a review of the offset-cancelled comparator and further
+runs found five more (rows 26 to 30). The table gives each with the repair
+as built and the bench or run that covers it, with figures from the
+sign-off run of the README unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -261,17 +263,15 @@ run that covers it, with figures from the sign-off run of the README.
      - Each gain was checked against one absolute window, so only gain
        steps outside about 15 to 30 dB failed, and a loss of high-gain
        transimpedance at 2.6 MHz was not seen.
-     - Two ratio steps hold the low-gain step at codes 10 and 12 and
-       compare the high-gain step at CODE_HIGH = 1 with it, so the check
-       does not depend on R_H's sheet value or the injector's scale. The
-       capture runs at low gain because the hold capacitor's charging
-       current left a tail on OUT through R_H. A second strobe early in
-       the STEER-high phase, for defects that only slow the step, was not
-       built.
-     - decision_margin, project rows ratio_lower_margin (8.85 mV against
-       9 at ff_hot, open in signoff/pending) and ratio_upper_margin
-       (4.3 mV against 4 at ff_hot); ``make coverage``; ``make mismatch``,
-       where 2 of 100 good ff_hot samples fail the ratio step at code 10
+     - Two ratio steps hold the low-gain step and compare the high-gain
+       step at CODE_HIGH = 1 with it, so the check does not depend on R_H's
+       sheet value or the injector's scale. The capture runs at low gain
+       because the hold capacitor's charging current left a tail on OUT
+       through R_H. The window is now placed on the specification (row
+       27). A second strobe early in the STEER-high phase, for defects
+       that only slow the step, was not built.
+     - decision_margin, project rows ratio_lower_margin and
+       ratio_upper_margin (rows 27 and 28); ``make coverage``
    * - 25
      - With TEST_EN high VNW fell 58 mV at ff_hot through the leakage of
        the injector's cascode gate driver XKGP (L = 0.15 um) into the
@@ -279,6 +279,58 @@ run that covers it, with figures from the sign-off run of the README.
      - XKGP is 0.5 um long (design notes, 2.8).
      - well_bias, project row vnw_test_shift (at most 5 mV), 0.016 mV
        (0.21 at ff_hot)
+   * - 26
+     - The ratio mode's offset sat 4.3 to 5.6 mV above the threshold
+       mode's at tt, always with the same sign, and the comparator_offset
+       bench alternated its decisions, so it could not show a drift of
+       the floating nodes along a run of equal decisions.
+     - The preamplifier is parked before every release of its gates, the
+       hold switch has a dummy, the latch side stops zeroing before the
+       release, a dummy on VCM fires when the held side is not zeroed, and
+       the latch resets while the latch side is still zeroed (design
+       notes, 4.2 and 4.3).
+     - comparator_offset, now the ratio sequence with eight counted
+       positions of equal steps, project row comparator_offset;
+       @@R26@@
+   * - 27
+     - The ratio steps checked a DC ratio of 10 to 12, which maps to 18.85
+       to 20.43 dB at 2.6 MHz at ff_low_hot, so a low-gain leg about 9%
+       high passed there.
+     - Both ratio steps hold code 12 and scale the held step by 20/23 and
+       22/23 in the comparator's capacitor, which puts the edges at 20.37
+       and 21.20 dB of ratio. The mapped window lies inside 19 to 21 dB
+       with three sigma of the test's spread at every corner and crossing.
+       Bit 0 of the injector is four devices, halving its mismatch
+       (design notes, 4.7).
+     - decision_margin (edge_lower_db, edge_upper_db, gain_ratio_lower_db)
+       with the ac bench, at the three corners and in ``make crossings``;
+       @@R27@@
+   * - 28
+     - decision_margin counted compare positions 4 to 7, while the
+       sequencer counts 4 to 11.
+     - The ratio steps run twelve cycles as the sequencer does, and the
+       bisection of each ratio step's flip uses all eight counted cycles.
+     - decision_margin, project rows ratio_lower_margin and
+       ratio_upper_margin; @@R28@@
+   * - 29
+     - The bounds did not follow from the figures. The comparator_offset
+       bound assumed 3 mV sigma, the ratio_lower_margin bound held 5.6 mV
+       of systematic offset, and the ratio margins used the threshold
+       mode's offset instead of the ratio step's own flip.
+     - Each ratio margin is measured from the ratio step's own flip, and
+       each bound is derived beside its row from the decision noise, kT/C
+       and the search's resolution alone. The comparator_offset bound
+       follows the measured mean and sigma.
+     - signoff/cmut_rx.toml; @@R29@@
+   * - 30
+     - Four open core fingers and a dead damper shunt passed the self-test,
+       and the coverage configuration expected both to fail.
+     - The coverage table gives the binding rows that each defect moves at
+       the three corners. A defect that moves none is expected to pass and
+       runs in a patched copy whose self-test must pass. Two defects were
+       added near the edges, nine R_H units shorted (must fail) and one
+       low-gain unit open (must pass).
+     - ``make coverage``; @@R30@@
 
 4. Checked and left as planned
 ==============================

@@ -184,8 +184,8 @@ cycles. It counts DECISION in cycles 4 to 11 of each step, eight decisions.
 | 2 | 1 | CODE_HIGH | 1 (VTH_B) | 0 | at most 1 one |
 | 3 | 0 | CODE_LOW | 0 (VTH_A) | 0 | at least 7 ones |
 | 4 | 0 | CODE_LOW | 1 (VTH_B) | 0 | at most 1 one |
-| 5 | 0 in cycles 0 to 2, then 1 | 10, then CODE_HIGH | 0 | 1 | at least 7 ones |
-| 6 | 0 in cycles 0 to 2, then 1 | 12, then CODE_HIGH | 0 | 1 | at most 1 one |
+| 5 | 0 in cycles 0 to 2, then 1 | 12, then CODE_HIGH | 0 (20/23) | 1 | at least 7 ones |
+| 6 | 0 in cycles 0 to 2, then 1 | 12, then CODE_HIGH | 1 (22/23) | 1 | at most 1 one |
 
 While STEER is high the injector steers CODE times 1.0 uA into IN, and OUT
 steps down by that current times the transimpedance. The comparator takes
@@ -202,15 +202,18 @@ transimpedance against a window.
 Steps 5 and 6 check the gain step by ratio, so neither the resistors' sheet
 value nor the injector's scale enters. CAPTURE is high from the fall in
 cycle 0 to the fall in cycle 2, and the comparator holds the low-gain step
-at code 10 (step 5) or 12 (step 6) of cycle 2. From cycle 3 on the gain is
-high, and the high-gain step at CODE_HIGH = 1 must exceed the held step at
-code 10 and stay below the one at code 12. A good part's DC ratio of the
-two transimpedances thus lies between 10 and 12. The part's own DC ratio
-is 10.9 to 11.1 (20.8 to 20.9 dB) over the corners, and its step at
-2.6 MHz is 0.7 dB lower, so the check passes steps of about 19.3 to
-20.9 dB at 2.6 MHz. The capture runs at low gain because the current that
-the hold capacitor draws leaves a tail on OUT through R_H, which at high
-gain made the held step read 5.7 mV large.
+at code 12 of cycle 2. From cycle 3 on the gain is high, and the high-gain
+step at CODE_HIGH = 1 must exceed 20/23 of the held step in step 5 and stay
+below 22/23 of it in step 6. THSEL selects the scale, which the comparator
+sets by parking units of its sampling capacitor. A good part's ratio of the
+two settled transimpedances, per unit of current, thus lies between 20.37
+and 21.20 dB. The settled steps follow the gain ratio at low frequency,
+and the high gain falls 0.48 to 1.01 dB more than the low gain by 2.6 MHz,
+depending on the corner, so the edges are placed to keep the window mapped
+to 2.6 MHz inside the specification's 19 to 21 dB at every corner and
+crossing (design notes, 4.7). The capture runs at low gain because the
+current that the hold capacitor draws leaves a tail on OUT through R_H,
+which at high gain made the held step read 5.7 mV large.
 
 After the sixth step DONE rises for 10 cycles and the status word below is
 shifted out on SDO, MSB first, one bit a cycle, changing on STEER's rising
