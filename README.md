@@ -114,15 +114,15 @@ are the worst of 20 mismatch samples at each corner.
 
 The comparator offset, decision-margin and ratio rows are the worst of 20
 fixed-seed mismatch samples at each corner, like the injector row. The
-ratio step at code 10 misses its bound by 0.15 mV at ff_hot (sample 13) and
-stands open in signoff/pending, and the ratio step at code 12 meets its
-bound by only 0.3 mV at ff_hot (sample 8), so a netlist change that draws
-new samples can move it under. In `make mismatch` the ratio step at code 10
-fails 2 of 100 good samples at ff_hot and 1 of 40 at tt, sample 35 in both,
-so the self-test would reject about 2% of good parts at ff_hot
-(doc/corners.rst, 4). Both ratio steps check a DC ratio window of 10 to 12
-with a single injector unit at high gain, whose own mismatch and the
-comparator's offset set their spread (doc/design_notes.rst, 4.5). Both
+ratio rows are measured from each ratio step's own flip, over the eight
+counted cycles of the sequence. Both stand open in signoff/pending: the
+ratio step against 20/23 of the held step leaves under 5 mV at tt and
+ss_cold even without mismatch, and the one against 22/23 leaves 5.6 mV at
+ff_hot, which mismatch samples fall under. The window is placed so that,
+mapped to 2.6 MHz, it stays inside the specification's 19 to 21 dB at every
+corner and crossing, and the good parts' own spread of gain ratio, from
+the resistors' mismatch, then reaches past its edges, so the self-test
+rejects some good parts (@@FRSUMMARY@@, doc/corners.rst, 4). Both
 stretch goals are missed. The rail damper draws about 55 uA, and the core's
 160 uA sets both the supply current and the noise, so the two goals pull
 against each other (doc/design_notes.rst, 2.7). The drawn blocks pass their
@@ -150,15 +150,19 @@ The self-test levels are given below. The thresholds are set below VTREF
 | VTH_B | VTREF - 205 mV |
 | CODE_HIGH (high gain) | 1 |
 | CODE_LOW (low gain) | 12 |
-| Ratio codes (low gain, held) | 10 and 12 |
+| Ratio steps | low-gain step held at code 12, CODE_HIGH compared with 20/23 (THSEL 0) and 22/23 (THSEL 1) of it |
 
-The comparator samples OUT's step and cancels its own offset, 1.4 to
-1.9 mV sigma over the corners. A part fails step 1 at every corner when its
-high-gain transimpedance lies under 100.0 dBOhm, and the ratio steps fail
-a part whose DC gain ratio lies outside 10 to 12, a step of about 19.3 to
-20.9 dB at 2.6 MHz. `make coverage` plants eight defects and records
-whether the self-test fails each one that moves a binding row and passes
-each one that does not (doc/corners.rst, 5).
+The comparator samples OUT's step and cancels its own offset, @@SIGMA@@ mV
+sigma over the corners in the threshold mode. A part fails step 1 at every
+corner when its high-gain transimpedance lies under 100.0 dBOhm. The ratio
+steps fail a part whose ratio of settled transimpedances, per unit of
+current, lies outside about 20.5 to 21.3 dB (the edges as measured, with
+the comparator's ratio-mode offset), which maps to @@MAPSUMMARY@@ at
+2.6 MHz over the corners and crossings (doc/design_notes.rst, 4.7). The
+ratio check sees settled steps, so a defect that slows only the high gain's
+loop is not seen. `make coverage` plants eight defects and records whether
+the self-test fails each one that moves a binding row and passes each one
+that does not (doc/corners.rst, 5).
 
 The logic rows have no process corner. The sequencer bench and the reset
 test are logic simulations, and the flow times the sequencer at its own
@@ -190,9 +194,10 @@ failed is listed in signoff/pending, which `make test` prints.
 
 Longer runs stay outside CI. `make crossings` runs the channel at the
 five crossings of doc/corners.rst. `make mismatch` runs the decision-margin
-bench with 100 samples at ff_hot and 40 at tt and ss_cold, the comparator
-offset bench with 40 at each corner, the self-test with 10 at each corner
-and the ac and supply benches with 20 at tt. `make coverage` plants the
+bench with 60 samples at ff_hot, where its margins are least (the sign-off
+run's 20 samples stand for tt and ss_cold), the comparator offset bench
+with 40 at each corner, the self-test with 5 at each corner and the ac and
+supply benches with 20 at tt. `make coverage` plants the
 defects of tests/defects/ in copies of the channel and records the
 self-test's report on each, which must be fail for a defect that moves a
 binding row and pass for one that does not. `make model-sweeps` compares the model with the transistors
