@@ -186,9 +186,14 @@ mismatch.
      - 85
      - high
 
-The run on this revision took 30 minutes on 8 cores, shared with the
-mismatch run, and gave the figures below. It ends SIGNOFF PASS. The
-comparator offset bench runs there without mismatch.
+The run on this revision gave the figures below. It shared the machine
+with the mismatch, coverage and sign-off runs, and its self-test benches and
+the decision_margin bench at ss_low_cold did not finish within their
+time-outs there, so they were run again on their own with ``signoff sim``
+on the same configuration. The rerun of the self-test benches had not
+finished when this table was written, and their rows read not run. The comparator offset and
+decision_margin benches run without mismatch. The decision_margin bench is
+new in this configuration.
 
 .. list-table::
    :header-rows: 1
@@ -237,10 +242,10 @@ comparator offset bench runs there without mismatch.
      - -59.1
    * - Injector error, no mismatch (%)
      - at most 10
-     - 1.55
+     - 1.58
      - 0.77
      - 0.77
-     - 0.07
+     - 0.18
      - 0.76
    * - VDD to OUT (dB)
      - at most -30
@@ -274,67 +279,95 @@ comparator offset bench runs there without mismatch.
      - at most 20
      - 5.15
      - 3.31
-     - 2.91
+     - 2.90
      - 2.89
      - 3.65
    * - Strobe order (ns)
      - at least 10
-     - 24.1
      - 23.8
-     - 17.5
-     - 38.0
+     - 24.5
+     - 17.4
+     - 38.2
      - 28.5
    * - VNW move in test mode (mV)
      - at most 5
      - 0.014
      - 0.139
-     - 0.113
+     - 0.112
      - 0.064
      - 0.045
    * - Comparator offset, no mismatch (mV)
      - at most 12
      - 3.47
+     - 0.84
+     - 3.09
+     - 1.59
+     - 0.66
+   * - Decision margin, threshold steps (mV)
+     - at least 5
+     - 10.0
+     - 4.8
+     - 25.0
+     - 12.7
+     - 16.6
+   * - Margin, ratio step at 20/23 (mV)
+     - at least 5
+     - 3.31
+     - 3.06
+     - 5.85
+     - 4.69
      - 5.34
-     - 7.22
-     - 3.09
-     - 3.09
+   * - Margin, ratio step at 22/23 (mV)
+     - at least 5
+     - 6.44
+     - 12.99
+     - 6.01
+     - 10.59
+     - 8.44
    * - Self-test pass
      - 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - Self-test window fail reported
      - 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - Upper step fails for CODE_HIGH = 2
      - 1
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
 
 THD at ff_low_hot, the crossing that missed on the first channel, is
--49.7 dB. At ss_low_cold the resistors are low and the transimpedance is
-the least of all crossings, and the CODE_HIGH = 2 step still fails the
-upper threshold now that VTH_B sits 205 mV below VTREF, so the check that
-stood open there is met.
+-49.7 dB. Two self-test margins miss their bounds at crossings and stand in
+signoff/pending. At ff_low_hot the transimpedance is the highest of all
+corners and crossings, and the low-gain step at code 12 reaches 200 mV,
+4.8 mV under VTH_B, whose place was chosen from the three sign-off
+corners. The ratio step against 20/23 of the held step leaves 3.1 mV at
+ff_low_hot and 4.7 mV at ff_high_cold. The window of the ratio steps,
+mapped to 2.6 MHz at each crossing, is given in the design notes, 4.7.
 
 4. Mismatch
 ===========
 
 ``make mismatch`` runs the benches below with fixed-seed mismatch samples,
-with the core and bank extracted. The run on this revision took 77
-minutes on 8 cores, the first half of it shared with the crossings run, and
-gave the results below. Each sample's seed is its number, so sample 35 is
-the same draw at every corner. Make ends with an error because the
-decision_margin runs miss the ratio rows' bounds in some samples.
+with the core and bank extracted. Each sample's seed is its number, so
+sample 35 is the same draw at every corner, and samples 1 to 20 repeat the
+sign-off run's. On this revision the decision_margin bench ran 60 samples
+at ff_hot, where its margins are least, and the sign-off run's 20 samples
+stand for tt and ss_cold. The run shared the machine with the crossings,
+coverage and sign-off runs from 17:12 to 19:00 and was stopped there for
+time, so some of its runs are short of their samples or were not run, as the
+table says. Its decision_margin run misses the ratio rows' bounds in some
+samples, so make would end with an error.
 
 .. list-table::
    :header-rows: 1
@@ -345,68 +378,93 @@ decision_margin runs miss the ratio rows' bounds in some samples.
      - Result
    * - decision_margin
      - ff_hot
-     - 100
-     - threshold steps 17.9 mV least (sample 57); ratio step at code 10
-       under 9 mV in 7 samples, failed in samples 35 and 54; ratio step at
-       code 12 3.96 mV least (sample 38)
-   * - decision_margin
-     - tt
-     - 40
-     - threshold steps 31.5 mV least; ratio step at code 10 failed in
-       sample 35, 10.3 mV least of the rest; ratio step at code 12 6.7 mV
-       least
-   * - decision_margin
-     - ss_cold
-     - 40
-     - threshold steps 22.8 mV least; ratio step at code 10 4.7 mV least
-       (sample 35), under 9 mV in 2 samples; ratio step at code 12 6.9 mV
-       least
+     - 49 of 60
+     - threshold steps 20.9 mV least; ratio step at 20/23 -0.82 mV least, under 5 mV in 14, negative in 1; ratio step at 22/23 0.75 mV least, under 5 mV in 24, negative in 0
    * - comparator_offset
      - tt
-     - 40
-     - threshold mode -3.1 to 2.3 mV (sigma 1.41), ratio mode 1.8 to 7.6 mV
-       (sigma 1.42), worst 7.6 mV
+     - 34 of 40
+     - threshold mode -3.3 to 2.3 mV (sigma 1.43), ratio mode -1.6 to 3.5 mV, drift along the positions 0.75 mV at most, worst 3.5 mV
    * - comparator_offset
      - ss_cold
-     - 40
-     - threshold mode -3.7 to 1.0 mV (sigma 1.36), ratio mode -2.0 to
-       3.5 mV (sigma 1.42), worst 3.7 mV
+     - 8 of 40
+     - threshold mode -1.4 to 2.2 mV (sigma 1.17), ratio mode -4.8 to 0.8 mV, drift along the positions 1.12 mV at most, worst 4.8 mV
    * - comparator_offset
      - ff_hot
      - 40
-     - threshold mode -3.5 to 3.3 mV (sigma 1.70), ratio mode 0.1 to 7.6 mV
-       (sigma 1.90), worst 7.6 mV
-   * - selftest
-     - tt
-     - 10
-     - pass in 10 of 10, status word 1021
-   * - selftest
-     - ss_cold
-     - 10
-     - pass in 10 of 10, status word 1021
-   * - selftest
-     - ff_hot
-     - 10
-     - pass in 10 of 10, status word 1021
+     - not run, for time
    * - ac
      - tt
      - 20
-     - Zt 102.95 to 103.04 dBOhm, gain step 20.01 to 20.35 dB, flatness
-       1.30 to 1.33 dB
+     - Zt 102.95 to 103.04 dBOhm, gain step 20.01 to 20.35 dB (sigma 0.092), flatness 1.30 to 1.33 dB
    * - supply
      - tt
      - 20
      - 0.214 to 0.265 mA (sigma 14.1 uA)
+   * - selftest
+     - tt, ss_cold, ff_hot
+     - 5 each
+     - not run on this revision, for time
 
-The threshold steps keep 17.9 mV or more in all 180 samples, and the
-comparator's offset stays within 7.6 mV in all 120. The ratio step at
-code 10 is the weak point. Its failing samples are good parts whose single
-injector unit of CODE_HIGH = 1 is weak against the ten units of the
-low-gain step: sample 35 has a DC gain ratio of 20.40 dB at ff_hot, a step
-of about 19.7 dB at 2.6 MHz, inside the specification's window, and the
-ratio mode's own offset of about 4 mV at ff_hot then tips the decision. The
-self-test would reject such parts, about 2% at ff_hot by this run. The row
-stands open in signoff/pending (design notes, 4.5).
+The margins of the self-test's steps over these samples are given below,
+with the sign-off run's 20 samples at tt and ss_cold. A good part fails a
+step when its margin, less the decision noise, falls under zero. Taking the
+margin over the samples as normal and adding the decision noise (0.85 mV
+rms for a threshold step, 1.2 mV for a ratio step) gives the false-reject
+estimates after the table, which are estimates from the mean and sigma and
+not counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (20 samples)
+     - ss_cold (20 samples)
+     - ff_hot (49 samples)
+
+   * - High-gain step, code 1 (mV)
+     - 149.19 to 156.96
+     - 158.47 to 167.27
+     - 135.17 to 143.84
+   * - Low-gain step, code 12 (mV)
+     - 160.90 to 169.69
+     - 172.64 to 182.55
+     - 146.63 to 156.64
+   * - Gain ratio per unit of current (dB)
+     - 20.64 to 21.12
+     - 20.55 to 21.04
+     - 20.53 to 21.20
+   * - Lower edge, 20/23 (dB)
+     - 20.34 to 20.70
+     - 20.28 to 20.64
+     - 20.23 to 20.73
+   * - Upper edge, 22/23 (dB)
+     - 21.11 to 21.44
+     - 21.03 to 21.32
+     - 20.99 to 21.48
+   * - Least margin of the four threshold steps (mV)
+     - 35.30 least, 37.26 mean, 1.43 sigma
+     - 20.90 least, 26.79 mean, 4.05 sigma
+     - 20.92 least, 26.71 mean, 2.10 sigma
+   * - Margin, ratio step at 20/23 (mV)
+     - 1.91 least, 5.95 mean, 2.73 sigma
+     - 1.13 least, 6.63 mean, 2.57 sigma
+     - -0.82 least, 6.81 mean, 2.77 sigma
+   * - Margin, ratio step at 22/23 (mV)
+     - 2.98 least, 7.13 mean, 2.79 sigma
+     - 2.96 least, 6.65 mean, 2.66 sigma
+     - 0.75 least, 5.33 mean, 2.84 sigma
+
+Taking each margin over the samples as normal and adding the decision
+noise gives the share of good parts that fail a step: 2.3% and 1.0% at tt
+for the steps at 20/23 and 22/23, 1.0% and 1.1% at ss_cold, and 1.2% and
+4.2% at ff_hot, about 3%, 2% and 5% in all, and none worth naming for the
+threshold steps. These are estimates from the mean and sigma, not counts.
+One sample of 49 at ff_hot (sample 56, a part whose gain ratio of 20.61 dB
+maps to about 19.9 dB at 2.6 MHz) failed the step at 20/23 outright. The cause is the good parts' own
+spread of gain ratio, 0.14 dB sigma over the samples, which comes mostly
+from the resistors' mismatch and moves the gain step at 2.6 MHz by as
+much. Edges placed so that the window stays on the specification at every
+corner leave that spread too little room (design notes, 4.7).
 
 5. Defect coverage
 ==================

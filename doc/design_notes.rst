@@ -293,8 +293,10 @@ them is common to both.
 
 The preamplifier is an lvt pfet pair near weak inversion on a 4 uA tail
 with 200 kOhm loads, a gain of 5 to 8 over the corners. In test mode the
-comparator draws about 16 uA at tt, 10 uA of it in VCM's diode. In receive
-it draws only leakage.
+comparator's bias branches add up to about 19 uA: VCM's diode 10 uA, the
+preamplifier's tail 4 uA, the latch's tail 2 uA, and the reference and the
+two delay sinks 1 uA each. That is a count of the branches and not a
+simulated figure. In receive the comparator draws only leakage.
 
 The comparator_offset bench drives the comparator alone. It bisects VTH_A
 in the threshold mode, then runs the ratio mode as the sequencer does: a
@@ -303,10 +305,46 @@ one size with 20/23 of it, and each of the counted positions 4 to 11 keeps
 its own bracket on the flip over five runs. The table below gives the
 comparator before the repairs of section 4.3, from the previous revision's
 20 samples a corner with its ratio search that alternated the decisions,
-and after them, from ``make mismatch`` on this revision (40 samples a
-corner, the ratio sequence above).
+and after them, from the sign-off run on this revision (20 samples a
+corner, the ratio sequence above, the ratio mode's figure being the mean of
+the most and least of its eight positions).
 
-@@OFFSETTABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before, threshold mode, mean and sigma (mV)
+     - Before, ratio mode, mean and sigma (mV)
+     - After, threshold mode, mean and sigma (mV)
+     - After, ratio mode, mean and sigma (mV)
+     - After, ratio less threshold mode, mean and range (mV)
+     - After, worst of both (mV)
+   * - tt (20 samples)
+     - -0.07, 1.47
+     - 4.93, 1.49
+     - -0.07, 1.47
+     - 0.82, 1.57
+     - 0.89, -1.69 to 2.16
+     - 3.47
+   * - ss_cold (20 samples)
+     - -0.84, 1.40
+     - 1.23, 1.37
+     - 0.58, 1.22
+     - -0.86, 1.69
+     - -1.44, -3.37 to 0.19
+     - 4.78
+   * - ff_hot (20 samples)
+     - 0.43, 1.77
+     - 4.44, 1.88
+     - 0.24, 1.79
+     - 1.22, 1.80
+     - 0.97, -0.56 to 1.88
+     - 4.59
+
+The ratio mode now sits 0.9 and 1.0 mV above the threshold mode at tt and
+ff_hot, inside the aim of 1 mV, and 1.4 mV below it at ss_cold, outside it.
+The sigma is as before. Along the eight counted positions the flips moved
+by 1.1 mV at most, and within the bench's resolution in most samples.
 
 4.3 Failures met on the way
 ---------------------------
@@ -394,7 +432,7 @@ comparator alone, unless another bench is named.
   STEER's rise kicked LS and LR after the offset had been stored, and the
   threshold mode's sigma was 2.1 to 2.8 mV. The StrongARM now resets when
   HOLD falls, while LS and LR are still zeroed, so its kick is stored with
-  the offset. The sigma fell to 0.6 to 0.8 mV (12 samples a corner).
+  the offset. The final comparator's sigma is given in section 4.2.
 - The 200 kOhm loads and 1 pF coupling capacitors stored the offset with a
   200 ns time constant, so only about half of it was stored in the
   zeroing phase. The capacitors are now 0.25 pF (50 ns). At 0.5 and 1 pF
@@ -464,10 +502,50 @@ high gain, of which positions 4 to 11 count. In those eight cycles the
 element's own current moves the compared step, and a bisection over them
 finds the ratio step's own flip, offset and scale included. The margin of
 a ratio step is the distance of the part's compared step from that flip,
-in mV of OUT's step. The table below gives the figures of ``make mismatch``
-on this revision, 60 samples at ff_hot and 40 at tt and ss_cold.
+in mV of OUT's step. The table below gives the sign-off run's 20 samples at
+tt and ss_cold and the samples of ``make mismatch`` at ff_hot (49 of its 60
+finished before the run was stopped for time).
 
-@@MARGINTABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (20 samples)
+     - ss_cold (20 samples)
+     - ff_hot (49 samples)
+
+   * - High-gain step, code 1 (mV)
+     - 149.19 to 156.96
+     - 158.47 to 167.27
+     - 135.17 to 143.84
+   * - Low-gain step, code 12 (mV)
+     - 160.90 to 169.69
+     - 172.64 to 182.55
+     - 146.63 to 156.64
+   * - Gain ratio per unit of current (dB)
+     - 20.64 to 21.12
+     - 20.55 to 21.04
+     - 20.53 to 21.20
+   * - Lower edge, 20/23 (dB)
+     - 20.34 to 20.70
+     - 20.28 to 20.64
+     - 20.23 to 20.73
+   * - Upper edge, 22/23 (dB)
+     - 21.11 to 21.44
+     - 21.03 to 21.32
+     - 20.99 to 21.48
+   * - Least margin of the four threshold steps (mV)
+     - 35.30 least, 37.26 mean, 1.43 sigma
+     - 20.90 least, 26.79 mean, 4.05 sigma
+     - 20.92 least, 26.71 mean, 2.10 sigma
+   * - Margin, ratio step at 20/23 (mV)
+     - 1.91 least, 5.95 mean, 2.73 sigma
+     - 1.13 least, 6.63 mean, 2.57 sigma
+     - -0.82 least, 6.81 mean, 2.77 sigma
+   * - Margin, ratio step at 22/23 (mV)
+     - 2.98 least, 7.13 mean, 2.79 sigma
+     - 2.96 least, 6.65 mean, 2.66 sigma
+     - 0.75 least, 5.33 mean, 2.84 sigma
 
 Each bound stands beside its row in signoff/cmut_rx.toml and covers only
 what the bench can't see. The threshold steps' bound (5 mV) is four sigma
@@ -478,7 +556,17 @@ the compared step's in every cycle, and the 0.1 mV resolution of their
 search. The comparator's offset, its scale and every systematic part of
 the steps are inside the measured figures and in no bound.
 
-@@FALSEREJECT@@
+Taking each margin over the samples as normal and adding the decision
+noise gives the share of good parts that fail a step: 2.3% and 1.0% at tt
+for the steps at 20/23 and 22/23, 1.0% and 1.1% at ss_cold, and 1.2% and
+4.2% at ff_hot, about 3%, 2% and 5% in all, and none worth naming for the
+threshold steps. These are estimates from the mean and sigma, not counts.
+One sample of 49 at ff_hot (sample 56, a part whose gain ratio of 20.61 dB
+maps to about 19.9 dB at 2.6 MHz) failed the step at 20/23 outright. The cause is the good parts' own
+spread of gain ratio, 0.14 dB sigma over the samples, which comes mostly
+from the resistors' mismatch and moves the gain step at 2.6 MHz by as
+much. Edges placed so that the window stays on the specification at every
+corner leave that spread too little room (section 4.7).
 
 4.6 Noise
 ---------
@@ -502,11 +590,15 @@ to 1.01 dB over that range, so the self-test's ratio lies that much above
 the gain step, by an amount that depends on the corner. The window's edges
 are placed so that, at every corner and crossing, the window mapped to
 2.6 MHz lies inside the specification's 19 to 21 dB with three sigma of the
-test's own spread to spare. That spread is the bit-0 unit's mismatch
-(0.9%), the comparator's ratio-mode offset (about 1 mV, 0.7% of the step)
-and the decision noise, about 1.2% or 0.1 dB in all. With a droop of 0.48
-to 1.01 dB this puts the edges at 20.31 dB or above and 21.19 dB or below,
-and the scales 20/23 and 22/23 on code 12 give 20.37 and 21.20 dB.
+test's own spread to spare. The design's estimate of that spread was the
+bit-0 unit's mismatch (0.9%) and a comparator offset of about 1 mV, about
+0.1 dB in all, which with a droop of 0.48 to 1.01 dB called for edges at
+20.31 dB or above and 21.19 dB or below. The scales 20/23 and 22/23 on
+code 12 give 20.37 and 21.20 dB. As measured, the edges lie 0.1 to 0.26 dB
+higher, because the comparator's ratio mode carries 2 to 3 mV of offset in
+the channel, and they spread by 0.09 to 0.13 dB sigma over 20 samples (the
+sign-off run's decision_margin bench). With the bit-0 unit the test's
+spread is thus about 0.15 dB sigma.
 
 The table below maps the edges at each corner. The edges are those that
 the decision_margin bench measures without mismatch (edge_lower_db and
@@ -514,9 +606,85 @@ edge_upper_db, the gain ratio per unit of current at each ratio step's
 flip, so the comparator's offset and the scale are included), the droop is
 the part's ratio in the same bench (gain_ratio_lower_db) less the ac
 bench's gain step at 2.6 MHz, and the mapped window is the edges less the
-droop. The runs are @@MAPRUN@@.
+droop. The runs are ``signoff sim signoff/cmut_rx.toml decision_margin --samples 0`` at the
+three sign-off corners, with the sign-off run's ac figures, and ``make
+crossings`` at the crossings, whose decision_margin bench at ss_low_cold
+was run again on its own.
 
-@@MAPTABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain step at 2.6 MHz (dB)
+     - Part's ratio (dB)
+     - Droop (dB)
+     - Edges as ratio (dB)
+     - Window at 2.6 MHz (dB)
+     - Guard to 19 and 21 dB (dB)
+   * - tt
+     - 20.14
+     - 20.86
+     - 0.72
+     - 20.57 to 21.30
+     - 19.85 to 20.58
+     - 0.85 and 0.42
+   * - ss_cold
+     - 20.01
+     - 20.77
+     - 0.75
+     - 20.50 to 21.19
+     - 19.75 to 20.44
+     - 0.75 and 0.56
+   * - ff_hot
+     - 20.22
+     - 20.94
+     - 0.71
+     - 20.53 to 21.27
+     - 19.81 to 20.56
+     - 0.81 and 0.44
+   * - ss_low_cold
+     - 20.35
+     - 20.82
+     - 0.47
+     - 20.59 to 21.27
+     - 20.11 to 20.80
+     - 1.11 and 0.20
+   * - ff_low_hot
+     - 19.68
+     - 20.78
+     - 1.10
+     - 20.63 to 21.35
+     - 19.53 to 20.25
+     - 0.53 and 0.75
+   * - ff_low_hot_rlow
+     - 20.17
+     - 20.93
+     - 0.76
+     - 20.56 to 21.29
+     - 19.79 to 20.53
+     - 0.79 and 0.47
+   * - ff_high_cold
+     - 19.94
+     - 20.77
+     - 0.83
+     - 20.53 to 21.26
+     - 19.71 to 20.44
+     - 0.71 and 0.56
+   * - ss_low_hot
+     - 19.88
+     - 20.81
+     - 0.92
+     - 20.53 to 21.21
+     - 19.61 to 20.29
+     - 0.61 and 0.71
+
+The window keeps 0.42 dB or more from 19 and 21 dB at every corner and
+crossing but ss_low_cold, about three sigma of the test's spread. At
+ss_low_cold the high gain droops least, 0.47 dB, and the upper edge maps to
+20.80 dB, only 0.20 dB under 21 dB, about 1.3 sigma. A part there whose gain
+step lies a little above 21 dB can pass the self-test. Moving the upper edge
+down by that much would cut the margin of good parts at ff_hot, which
+already leaves about 4% of them failing the step (section 4.5).
 
 4.8 What the ratio check can't see
 ----------------------------------

@@ -291,7 +291,7 @@ sign-off run of the README unless another run is named.
        notes, 4.2 and 4.3).
      - comparator_offset, now the ratio sequence with eight counted
        positions of equal steps, project row comparator_offset;
-       @@R26@@
+       comparator offset at most 4.8 mV over 20 samples at each corner (3.5 at tt), bound 8 mV; ratio less threshold mode in doc/corners.rst, 4
    * - 27
      - The ratio steps checked a DC ratio of 10 to 12, which maps to 18.85
        to 20.43 dB at 2.6 MHz at ff_low_hot, so a low-gain leg about 9%
@@ -304,14 +304,14 @@ sign-off run of the README unless another run is named.
        (design notes, 4.7).
      - decision_margin (edge_lower_db, edge_upper_db, gain_ratio_lower_db)
        with the ac bench, at the three corners and in ``make crossings``;
-       @@R27@@
+       edges 20.57 and 21.30 dB of gain ratio at tt without mismatch, window at 2.6 MHz 19.85 to 20.58 dB there; per corner and crossing in the design notes, 4.7
    * - 28
      - decision_margin counted compare positions 4 to 7, while the
        sequencer counts 4 to 11.
      - The ratio steps run twelve cycles as the sequencer does, and the
        bisection of each ratio step's flip uses all eight counted cycles.
      - decision_margin, project rows ratio_lower_margin and
-       ratio_upper_margin; @@R28@@
+       ratio_upper_margin; least of 20 samples 1.91 and 2.98 mV at tt (bound 5 mV), both rows open in signoff/pending
    * - 29
      - The bounds did not follow from the figures. The comparator_offset
        bound assumed 3 mV sigma, the ratio_lower_margin bound held 5.6 mV
@@ -321,7 +321,7 @@ sign-off run of the README unless another run is named.
        each bound is derived beside its row from the decision noise, kT/C
        and the search's resolution alone. The comparator_offset bound
        follows the measured mean and sigma.
-     - signoff/cmut_rx.toml; @@R29@@
+     - signoff/cmut_rx.toml; decision_margin 5 mV, ratio rows 5 mV, comparator_offset 8 mV, each with its derivation
    * - 30
      - Four open core fingers and a dead damper shunt passed the self-test,
        and the coverage configuration expected both to fail.
@@ -330,7 +330,8 @@ sign-off run of the README unless another run is named.
        runs in a patched copy whose self-test must pass. Two defects were
        added near the edges, nine R_H units shorted (must fail) and one
        low-gain unit open (must pass).
-     - ``make coverage``; @@R30@@
+     - ``make coverage``; the run on this revision had not finished when this
+       table was written (doc/corners.rst, 5)
 
 4. Checked and left as planned
 ==============================

@@ -87,7 +87,7 @@ are the worst of 20 mismatch samples at each corner.
 | Gain step at 2.6 MHz (dB) | 19 to 21 | 20.14 | 20.01 | 20.22 |
 | Input-referred noise, 1.3 to 3.9 MHz (nArms) | at most 1.2 (0.9 stretch) | 0.87 | 0.76 | 1.02 |
 | THD at low gain, 30 uApp (dB) | at most -40 | -65.0 | -69.2 | -61.5 |
-| Injected current error (%) | at most 10 | 5.9 | 7.3 | 5.0 |
+| Injected current error (%) | at most 10 | 4.7 | 6.3 | 3.8 |
 | Supply current, high gain, test off (mA) | at most 0.55 (0.22 stretch) | 0.251 | | |
 | Whole channel in transient, Zt (dBOhm) | at least 100 | 103.00 | | |
 | Self-test reports pass | 1 | 1 | 1 | 1 |
@@ -98,19 +98,19 @@ are the worst of 20 mismatch samples at each corner.
 | Upper-threshold step fails for CODE_HIGH = 2 (project row) | 1 | 1 | 1 | 1 |
 | VREG impedance, 1.3 to 3.9 MHz (Ohm, project row) | at most 130 | 59 | 53 | 66 |
 | VDD to OUT, 1.3 to 3.9 MHz (dB, project row) | at most -30 | -42.0 | -32.8 | -42.9 |
-| Injector release after the decision (ns, project row) | at least 10 | 28.3 | 36.9 | 20.5 |
+| Injector release after the decision (ns, project row) | at least 10 | 28.2 | 36.9 | 20.8 |
 | VNW move from receive to test mode (mV, project row) | at most 5 | 0.016 | 0.022 | 0.21 |
-| Comparator offset alone, worst of both modes (mV, project row) | at most 12 | 7.6 | 3.5 | 6.1 |
-| Least decision margin, four threshold steps (mV, project row) | at least 5 | 32.8 | 23.6 | 20.4 |
-| Ratio step at code 10, margin (mV, project row) | at least 9 | 10.3 | 9.5 | 8.85 |
-| Ratio step at code 12, margin (mV, project row) | at least 4 | 6.9 | 7.2 | 4.3 |
-| Model against transistors, Zt at 2.6 MHz (dB) | at most 0.5 | 0.0013 | 0.0013 | 0.0015 |
-| Model's own gain step at 2.6 MHz (dB, project row) | 19 to 21 | 20.14 | 20.01 | 20.23 |
+| Comparator offset alone, threshold mode and each counted ratio position (mV, project row) | at most 8 | 3.5 | 4.8 | 4.6 |
+| Least decision margin, four threshold steps (mV, project row) | at least 5 | 35.3 | 20.9 | 23.4 |
+| Ratio step against 20/23 of the held step, margin (mV, project row) | at least 5 | 1.91 | 1.13 | 3.11 |
+| Ratio step against 22/23 of the held step, margin (mV, project row) | at least 5 | 2.98 | 2.97 | 0.75 |
+| Model against transistors, Zt at 2.6 MHz (dB) | at most 0.5 | 0.0014 | 0.0013 | 0.0015 |
+| Model's own gain step at 2.6 MHz (dB, project row) | 19 to 21 | 20.14 | 20.01 | 20.22 |
 | Failed checks of the sequencer bench around the model | 0 | 0 | | |
 | Sequencer outputs unknown after reset in Icarus | 0 | 0 | | |
 | Routing violations of the sequencer | 0 | 0 | | |
 | Worst setup slack, slow and fast corners, 5% derate (ns) | at least 0 | 11.97 | | |
-| Worst hold slack, slow and fast corners, 5% derate (ns) | at least 0 | 0.108 | | |
+| Worst hold slack, slow and fast corners, 5% derate (ns) | at least 0 | 0.113 | | |
 
 The comparator offset, decision-margin and ratio rows are the worst of 20
 fixed-seed mismatch samples at each corner, like the injector row. The
@@ -122,7 +122,8 @@ ff_hot, which mismatch samples fall under. The window is placed so that,
 mapped to 2.6 MHz, it stays inside the specification's 19 to 21 dB at every
 corner and crossing, and the good parts' own spread of gain ratio, from
 the resistors' mismatch, then reaches past its edges, so the self-test
-rejects some good parts (@@FRSUMMARY@@, doc/corners.rst, 4). Both
+rejects some good parts (about 3% at tt, 2% at ss_cold and 5% at ff_hot by a normal fit of the
+margins, doc/corners.rst, 4). Both
 stretch goals are missed. The rail damper draws about 55 uA, and the core's
 160 uA sets both the supply current and the noise, so the two goals pull
 against each other (doc/design_notes.rst, 2.7). The drawn blocks pass their
@@ -152,13 +153,15 @@ The self-test levels are given below. The thresholds are set below VTREF
 | CODE_LOW (low gain) | 12 |
 | Ratio steps | low-gain step held at code 12, CODE_HIGH compared with 20/23 (THSEL 0) and 22/23 (THSEL 1) of it |
 
-The comparator samples OUT's step and cancels its own offset, @@SIGMA@@ mV
+The comparator samples OUT's step and cancels its own offset, 1.2 to 1.8 mV
 sigma over the corners in the threshold mode. A part fails step 1 at every
 corner when its high-gain transimpedance lies under 100.0 dBOhm. The ratio
 steps fail a part whose ratio of settled transimpedances, per unit of
 current, lies outside about 20.5 to 21.3 dB (the edges as measured, with
-the comparator's ratio-mode offset), which maps to @@MAPSUMMARY@@ at
-2.6 MHz over the corners and crossings (doc/design_notes.rst, 4.7). The
+the comparator's ratio-mode offset), which maps to windows within 19.5 to 20.8 dB at
+2.6 MHz over the corners and crossings (doc/design_notes.rst, 4.7). At
+ss_low_cold the upper edge maps to 20.8 dB, only 0.2 dB under the
+specification's 21 dB, less than three sigma of the test's spread. The
 ratio check sees settled steps, so a defect that slows only the high gain's
 loop is not seen. `make coverage` plants eight defects and records whether
 the self-test fails each one that moves a binding row and passes each one

@@ -31,7 +31,7 @@ reports pass or fail on one serial pin.
 - THD of -61 dB or better at 30 uApp, low gain
 - 0.25 mA from 1.8 V in receive, RX_EN power-down
 - Start-up within 6.1 us from power-up or RX_EN at every corner
-- Self-test with a 1.0 uA-a-step injector, an offset-cancelled comparator (1.4 to 1.9 mV sigma), six steps including a ratiometric gain-step check, and a 10-bit status word
+- Self-test with a 1.0 uA-a-step injector, an offset-cancelled comparator (1.2 to 1.8 mV sigma in the threshold mode), six steps including a ratiometric gain-step check, and a 10-bit status word
 - Inverter core and feedback bank drawn in Magic and signed off extracted, the sequencer placed and routed on sky130hd
 - Real-number SystemVerilog model of the channel fitted at each corner
 
@@ -140,13 +140,13 @@ over mismatch samples where the run column says so. The runs are
 | Rail impedance at the core | 1.3 to 3.9 MHz | 53 | 59 | 66 | Ohm | S, extracted |
 | VDD to OUT | 1.3 to 3.9 MHz, worse gain | -42.5 | -41.6 | -32.7 | dB | S, extracted |
 | Settling | from power-up and from RX_EN | 2.71 | 3.03 | 6.11 | us | S, extracted |
-| Injected current error | any code, before trim, 20 samples | | 5.9 | 7.3 | % | S, extracted |
-| Comparator offset alone | worst of both modes, 20 samples | | 7.6 | | mV | S, schematic |
-| Self-test decision margin | least of four threshold steps, 20 samples | 20.4 | 32.8 | | mV | S, extracted |
-| Ratio step margin, code 10 | least of 20 samples | 8.85 | 10.3 | | mV | S, extracted |
-| Ratio step margin, code 12 | least of 20 samples | 4.3 | 6.9 | | mV | S, extracted |
+| Injected current error | any code, before trim, 20 samples | | 4.7 | 6.3 | % | S, extracted |
+| Comparator offset alone | worst of the threshold mode and each counted ratio position, 20 samples | | 3.5 | 4.8 | mV | S, schematic |
+| Self-test decision margin | least of four threshold steps, 20 samples | 20.9 | 35.3 | | mV | S, extracted |
+| Ratio step margin, 20/23 of the held step | least of 20 samples | 1.13 | 1.91 | | mV | S, extracted |
+| Ratio step margin, 22/23 of the held step | least of 20 samples | 0.75 | 2.98 | | mV | S, extracted |
 | VNW move in test mode | DC, either sign | | 0.016 | 0.21 | mV | S, extracted |
-| Injector release after the decision | after STEER falls | 20.5 | 28.3 | 36.9 | ns | S, extracted |
+| Injector release after the decision | after STEER falls | 20.8 | 28.2 | 36.9 | ns | S, extracted |
 | Model against transistors | Zt at 2.6 MHz, high gain | | 0.0014 | 0.0015 | dB | S, model |
 
 The power-down current includes the 10 uA of IREF, which the bench keeps
@@ -296,8 +296,8 @@ injector mismatch and flicker noise below the band. A damping above 1 at
 high gain means two real poles, about 6.1 MHz and 51 MHz at tt. The model's
 self-test step is the DC transimpedance times the code current, without the
 injector's error. Its comparator takes OUT at STEER's rise and decides on
-the fall, comparing the step with VTREF minus the threshold or with a step
-held while CAPTURE was high, with one fixed offset. The step is about 154
+the fall, comparing the step with VTREF minus the threshold or with 20/23
+or 22/23 of a step held while CAPTURE was high, with one fixed offset. The step is about 154
 mV at high gain with code 1 and 167 mV at low gain with code 12 at tt. In
 `make datasheet` (seed 1) the model's tone sweep stays within 0.004 dB of
 the transistors from 1.3 to 3.9 MHz at both gains and every corner. A noise
@@ -315,6 +315,11 @@ apart from the stretch goals, which the sign-off prints as goals.
 |---|---|---|
 | Supply current, stretch goal | 0.251 mA at tt | at most 0.22 mA |
 | Noise, stretch goal | 1.015 nArms at ff_hot | at most 0.9 nArms |
-| Ratio step at code 10, margin | 8.85 mV at ff_hot, 20 samples; fails 2 of 100 good samples at ff_hot in `make mismatch` | at least 9 mV, no good part failed |
+| Ratio step against 20/23 of the held step, margin | 1.13 mV at ss_cold, 20 samples; 4.9 mV at tt without mismatch | at least 5 mV |
+| Ratio step against 22/23 of the held step, margin | 0.75 mV at ff_hot, 20 samples | at least 5 mV |
 
-The ratio step at code 12 meets its 4 mV bound by only 0.3 mV at ff_hot.
+The ratio window is placed so that, mapped to 2.6 MHz, it lies inside the
+specification's gain step at every corner and crossing. The good parts'
+own spread of gain ratio then reaches past its edges, and the self-test
+would reject about 3 to 5% of good parts by a normal fit of the
+margins (doc/corners.rst, 4).
