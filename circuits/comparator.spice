@@ -78,7 +78,7 @@ XZP4   ZERO     PHASE_L  ZA     VDD   sky130_fd_pr__pfet_01v8      W=1.68  L=0.2
 XZN3   ZERO     STEER_T  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.84  L=0.15  ad=0.24   as=0.24   pd=2.26   ps=2.26    $ fast fall at STEER's rise
 XZN4   ZERO     PHASE_L  VSS    VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
 
-* LATE rises about 110 ns after STEER's fall, when 1.0 uA has discharged
+* LATE rises 91 to 120 ns after STEER's fall, when 1.0 uA has discharged
 * LT, and falls as STEER rises. It ends the latch side's zeroing and parks
 * the preamplifier, so that the gates are released with the pair in one
 * state in every mode.
@@ -86,7 +86,7 @@ XWP    LT       STEER_N  VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.2
 XWN    LT       STEER_N  LD     VSS   sky130_fd_pr__nfet_01v8      W=0.42  L=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
 XWS    LD       NB       VSS    VSS   sky130_fd_pr__nfet_01v8      W=1     L=2     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 1.0 uA discharge
 XWR    LT       TEST_EN  VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.25  ad=0.24   as=0.24   pd=2.26   ps=2.26    $ holds LT high in receive
-XCW    LT       VSS      sky130_fd_pr__cap_mim_m3_1  W=6.5  L=6.5                                                        $ 90 fF, 100 to 125 ns with the gate load
+XCW    LT       VSS      sky130_fd_pr__cap_mim_m3_1  W=6.5  L=6.5                                                        $ 90 fF, 91 to 120 ns with the gate load
 
 * slow ramp, long devices
 XWP1   LATE     LT       VDD    VDD   sky130_fd_pr__pfet_01v8      W=0.84  L=0.5   ad=0.24   as=0.24   pd=2.26   ps=2.26

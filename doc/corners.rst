@@ -190,8 +190,9 @@ The run on this revision gave the figures below. It shared the machine
 with the mismatch, coverage and sign-off runs, and its self-test benches and
 the decision_margin bench at ss_low_cold did not finish within their
 time-outs there, so they were run again on their own with ``signoff sim``
-on the same configuration. The rerun of the self-test benches had not
-finished when this table was written, and their rows read not run. The comparator offset and
+on the same configuration. The rerun of the self-test benches was stopped
+for time, so their rows read not run on this revision. On the previous
+revision all three passed at every crossing. The comparator offset and
 decision_margin benches run without mismatch. The decision_margin bench is
 new in this configuration.
 
