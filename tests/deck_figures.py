@@ -28,3 +28,12 @@ def figures_in(lines):
 def run_deck(folder, name, deck):
     """Runs DECK in ngspice in FOLDER and returns the figures 'name = value' it printed."""
     return figures_in(deck_output(folder, name, deck))
+
+
+def control_lines(deck):
+    """A bench's own control section, from its save line to .endc."""
+    with open(deck) as handle:
+        lines = handle.read().splitlines()
+    start = next(i for i, line in enumerate(lines) if line.startswith("save "))
+    stop = lines.index(".endc")
+    return lines[start:stop]

@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from deck_figures import deck_output, figures_in
+from deck_figures import control_lines, deck_output, figures_in
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "comparator_offset.sp")
@@ -26,15 +26,6 @@ RATIO_RESOLUTION_MV = 0.375
 
 FAILURE = "comparator_offset: a flip lies outside its search window"
 OFF_PLAN = "comparator_offset: RATIO does not follow the strobe plan"
-
-
-def control_lines():
-    """The bench's own control section from its save line."""
-    with open(DECK) as handle:
-        lines = handle.read().splitlines()
-    start = next(i for i, line in enumerate(lines) if line.startswith("save "))
-    stop = lines.index(".endc")
-    return lines[start:stop]
 
 
 def flip_source(threshold_mv, position_mv):
@@ -83,7 +74,7 @@ def run_deck(tmp_path, threshold_mv, position_mv, ratio_rise=10.5):
         "",
         ".control",
         "set num_threads=1",
-        *control_lines(),
+        *control_lines(DECK),
         ".endc",
         ".end",
     ])

@@ -7,7 +7,7 @@ import os
 
 import pytest
 
-from deck_figures import deck_output, figures_in
+from deck_figures import control_lines, deck_output, figures_in
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "decision_margin.sp")
@@ -31,15 +31,6 @@ RATIO_RESOLUTION_MV = 0.1
 FAILURE = "decision_margin: a flip lies outside its search window"
 OFF_PLAN = "decision_margin: RATIO does not follow the strobe plan"
 ROW_FIGURES = ["margin_mv", "ratio_lower_margin_mv", "ratio_upper_margin_mv", "edge_lower_db", "edge_upper_db"]
-
-
-def control_lines():
-    """The bench's own control section from its save line."""
-    with open(DECK) as handle:
-        lines = handle.read().splitlines()
-    start = next(i for i, line in enumerate(lines) if line.startswith("save "))
-    stop = lines.index(".endc")
-    return lines[start:stop]
 
 
 def run_deck(tmp_path, level_a_mv, level_b_mv, offset_a_mv, offset_b_mv, lower_flip_mv, upper_flip_mv,
@@ -103,7 +94,7 @@ def run_deck(tmp_path, level_a_mv, level_b_mv, offset_a_mv, offset_b_mv, lower_f
         "",
         ".control",
         "set num_threads=1",
-        *control_lines(),
+        *control_lines(DECK),
         ".endc",
         ".end",
     ])
