@@ -562,11 +562,14 @@ within those rows' limits, the least margin being the regulator's 45.9
 degrees at ff_hot with four core fingers open.
 
 The table below gives the rows each defect moves out of its limit, what
-the self-test must report, and the first runs of the new configurations.
-Only two defects have been through the self-test on this revision, each at
-tt alone, in a ``make coverage`` made in a copy whose configurations held
-tt and those two defects only. Every cell marked not run waits for the
-full run.
+the self-test must report, and the report of ``make coverage`` on this
+revision. The run shared the machine with the mismatch and crossings runs.
+Its first attempt timed out there, and the run that gave the table had each
+defect's self-test at one corner at a time. It took 35 minutes
+that way and ends SIGNOFF FAIL, because the dead damper is a fault that the
+self-test misses, as expected below. The clean copy passes at all three
+corners (1021). The status word is
+given in decimal in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -580,56 +583,56 @@ full run.
    * - Seven of 22 R_H units shorted
      - transimpedance at ff_hot, gain step at all three
      - fail
-     - not run
-     - not run
-     - not run
+     - caught (237)
+     - caught (237)
+     - caught (237)
    * - Nine of 22 R_H units shorted
      - transimpedance and gain step at all three
      - fail
      - caught (237)
-     - not run
-     - not run
+     - caught (237)
+     - caught (237)
    * - Low-gain leg at 3 units
      - gain step at all three
      - fail
-     - not run
-     - not run
-     - not run
+     - caught (461)
+     - caught (461)
+     - caught (493)
    * - One of five low-gain units open
      - none
      - pass
      - passed (1021)
-     - not run
-     - not run
+     - passed (1021)
+     - passed (1021)
    * - Low-gain gate never closing
      - gain step and THD at all three
      - fail
-     - not run
-     - not run
-     - not run
+     - caught (421)
+     - caught (437)
+     - caught (437)
    * - Injector bit 0 dead
      - injector accuracy at all three
      - fail
-     - not run
-     - not run
-     - not run
+     - caught (237)
+     - caught (237)
+     - caught (237)
    * - Four of 16 core fingers open
      - none
      - pass
-     - not run
-     - not run
-     - not run
+     - passed (1021)
+     - passed (1021)
+     - passed (1021)
    * - Rail damper's shunt dead
      - regulator stability (not measurable) and VDD to OUT at all three
      - fail
-     - not run
-     - not run
-     - not run
+     - escape (1021)
+     - escape (1021)
+     - escape (1021)
 
-With nine R_H units shorted, the high-gain step against VTH_A and the
-ratio step at code 10 fail, steps 1 and 5 of the status word 237. One open unit
-of the low-gain leg moves the DC ratio from 11 to about 10.8, inside the
-ratio steps' window of 10 to 12, so the part is good and passes.
+With seven or nine R_H units shorted, the high-gain step against VTH_A and
+the ratio step at 20/23 fail, steps 1 and 5 of the status word 237. One open
+unit of the low-gain leg lowers the gain ratio by about 0.17 dB, which
+leaves it inside the ratio steps' edges, so the part is good and passes.
 
 The dead damper is expected to be an escape. It softens the rail in the
 signal band without moving the settled step that the self-test compares,

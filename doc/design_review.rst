@@ -330,8 +330,9 @@ sign-off run of the README unless another run is named.
        runs in a patched copy whose self-test must pass. Two defects were
        added near the edges, nine R_H units shorted (must fail) and one
        low-gain unit open (must pass).
-     - ``make coverage``; the run on this revision had not finished when this
-       table was written (doc/corners.rst, 5)
+     - ``make coverage``: five defects caught at all three corners, the two
+       good parts passed at all three, the dead damper an escape, as
+       expected (doc/corners.rst, 5)
 
 4. Checked and left as planned
 ==============================
