@@ -291,7 +291,7 @@ sign-off run of the README unless another run is named.
        notes, 4.2 and 4.3).
      - comparator_offset, now the ratio sequence with eight counted
        positions of equal steps, project row comparator_offset;
-       comparator offset at most 4.8 mV over 20 samples at each corner (3.5 at tt), bound 8 mV; ratio less threshold mode in doc/corners.rst, 4
+       comparator offset at most 4.8 mV over 20 samples at each corner (3.5 at tt), bound 8 mV; ratio less threshold mode in the design notes, 4.2
    * - 27
      - The ratio steps checked a DC ratio of 10 to 12, which maps to 18.85
        to 20.43 dB at 2.6 MHz at ff_low_hot, so a low-gain leg about 9%
