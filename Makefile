@@ -95,7 +95,7 @@ test: signoff
 
 # Fixed-seed mismatch samples, a run for each bench, corner and sample
 # count. Each sample's seed is its number, so a run repeats exactly.
-MISMATCH_RUNS := decision_margin:ff_hot:60 \
+MISMATCH_RUNS := decision_margin:tt:40 decision_margin:ss_cold:40 decision_margin:ff_hot:100 \
                  comparator_offset:tt:40 comparator_offset:ss_cold:40 comparator_offset:ff_hot:40 \
                  selftest:tt:5 selftest:ss_cold:5 selftest:ff_hot:5 \
                  ac:tt:20 supply:tt:20

@@ -24,7 +24,7 @@ X_second    MID VSS VSS VDD VDD OUT sky130_fd_sc_hd__inv_1
 .subckt thresholds VTREF VTH_A VTH_B VSS
 V_tref      TREF_SOURCE VSS  {vtref}
 V_tha       THA_SOURCE  VSS  {vtref - 0.115}
-V_thb       THB_SOURCE  VSS  {vtref - 0.205}
+V_thb       THB_SOURCE  VSS  {vtref - 0.220}
 R_tref      TREF_SOURCE VTREF 1k
 R_tha       THA_SOURCE  VTH_A 1k
 R_thb       THB_SOURCE  VTH_B 1k

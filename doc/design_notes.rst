@@ -468,7 +468,7 @@ The levels are placed as follows.
    * - VTH_A
      - 115 mV below VTREF
    * - VTH_B
-     - 205 mV below VTREF
+     - 220 mV below VTREF
    * - CODE_HIGH
      - 1
    * - CODE_LOW
@@ -479,7 +479,15 @@ The levels are placed as follows.
 
 A good part's high-gain step is 136 to 170 mV over the three corners and
 20 samples a corner, and its low-gain step 147 to 183 mV (section 4.5).
-VTH_A lies 21 mV under the least of them and VTH_B 22 mV over the largest.
+VTH_A lies 21 mV under the least of them. VTH_B first lay 22 mV over the
+largest, 205 mV below VTREF, but at the crossing ff_low_hot, where the
+transimpedance is highest, the low-gain step at code 12 reaches 200 mV
+without mismatch, 4.8 mV under VTH_B and under the 5 mV bound (make
+crossings). VTH_B is now 220 mV below VTREF, 20 mV over that step, about
+eight sigma of the low-gain step's spread over the samples. VTH_B is
+there for gross faults (a gain select stuck high, CODE_HIGH = 2, a
+low-gain leg short of units, which the ratio steps catch as well); the
+specification sets no upper limit on the transimpedance.
 The high-gain step follows the DC transimpedance, 8 to 9% above Zt at
 2.6 MHz, so VTH_A corresponds to a high-gain transimpedance of 100.5 to
 100.6 dBOhm at 2.6 MHz. With the comparator's offset at three sigma a part

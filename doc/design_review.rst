@@ -124,7 +124,7 @@ tia_core and feedback_bank extracted and the other blocks schematic.
      - No bench makes the upper threshold trip, so a comparator that never
        trips at VTH_B passes, and a step above the window is read as a pass.
      - Lets a dead upper check pass
-     - VTH_B is 205 mV below VTREF. A run with CODE_HIGH = 2 must fail the
+     - VTH_B is 220 mV below VTREF. A run with CODE_HIGH = 2 must fail the
        (high gain, VTH_B) step, held by the project's row selftest_upper.
      - selftest_upper, upper_step_failed = 1 at every corner
    * - 14
@@ -188,8 +188,9 @@ doc/corners.rst and the README.
      - The self-test passed R_H from about 60 to 215 kOhm, so a part with
        eight of 22 R_H units shorted passed.
      - The comparator now measures OUT's step with its offset cancelled
-       (case 23), VTH_A and VTH_B sit 115 and 205 mV below VTREF, 19 mV
-       and more outside the good steps, and the gain step is checked by
+       (case 23), VTH_A and VTH_B sit 115 and 220 mV below VTREF, outside
+       the good steps at every corner and crossing (design notes, 4.4),
+       and the gain step is checked by
        ratio (case 24). The project row decision_margin holds the least
        margin of the four threshold steps with 20 mismatch samples a
        corner.

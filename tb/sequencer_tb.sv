@@ -15,7 +15,7 @@ module sequencer_tb;
     localparam real        SAMPLE_STEP_NS   = 1.0;
     localparam real        VTREF_V          = 0.45;
     localparam real        VTH_A_V          = VTREF_V - 0.115;
-    localparam real        VTH_B_V          = VTREF_V - 0.205;
+    localparam real        VTH_B_V          = VTREF_V - 0.220;
     localparam logic [3:0] CODE_HIGH        = 4'd1;
     localparam logic [3:0] CODE_LOW         = 4'd12;
     localparam logic [3:0] RATIO_CODE       = 4'd12;
@@ -41,14 +41,14 @@ module sequencer_tb;
     localparam logic [10:0] RESET_VALUE = 11'b1_0_0000_0_0_0_0_0;
 
     // Off-nominal channels, as factors on the model's fitted low-gain Zt.
-    // 1.15 and 0.85 move only the ratio steps, 1.3 also lifts the low-gain
+    // 1.15 and 0.85 move only the ratio steps, 1.4 also lifts the low-gain
     // step over VTH_B. The fit puts step 4's edge at x1.0579 and step 5's
     // at x0.9618, and the edge channels sit about 0.5 mV of compared step
     // either side of them.
     localparam real ZT_LOW_FIT_OHM         = 1.390801e+04;
     localparam real ZT_LOW_RAISED          = 1.15;
     localparam real ZT_LOW_LOWERED         = 0.85;
-    localparam real ZT_LOW_FAR             = 1.3;
+    localparam real ZT_LOW_FAR             = 1.4;
     localparam real ZT_LOW_RAISED_INSIDE   = 1.0545;
     localparam real ZT_LOW_RAISED_OUTSIDE  = 1.0615;
     localparam real ZT_LOW_LOWERED_INSIDE  = 0.965;
@@ -545,7 +545,7 @@ module sequencer_tb;
         channel   = LOWERED;
         run_sequence(10'b0_111110_101);
 
-        case_name = "low-gain Zt x1.3";
+        case_name = "low-gain Zt x1.4";
         channel   = FAR;
         run_sequence(10'b0_111001_101);
 

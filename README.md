@@ -148,7 +148,7 @@ The self-test levels are given below. The thresholds are set below VTREF
 | Level | Value |
 |---|---|
 | VTH_A | VTREF - 115 mV |
-| VTH_B | VTREF - 205 mV |
+| VTH_B | VTREF - 220 mV |
 | CODE_HIGH (high gain) | 1 |
 | CODE_LOW (low gain) | 12 |
 | Ratio steps | low-gain step held at code 12, CODE_HIGH compared with 20/23 (THSEL 0) and 22/23 (THSEL 1) of it |
@@ -197,8 +197,8 @@ failed is listed in signoff/pending, which `make test` prints.
 
 Longer runs stay outside CI. `make crossings` runs the channel at the
 five crossings of doc/corners.rst. `make mismatch` runs the decision-margin
-bench with 60 samples at ff_hot, where its margins are least (the sign-off
-run's 20 samples stand for tt and ss_cold), the comparator offset bench
+bench with 100 samples at ff_hot, where its margins are least, and 40 at
+tt and ss_cold, the comparator offset bench
 with 40 at each corner, the self-test with 5 at each corner and the ac and
 supply benches with 20 at tt. `make coverage` plants the
 defects of tests/defects/ in copies of the channel and records the

@@ -75,7 +75,7 @@ VDD and are driven by standard cells of the sky130_fd_sc_hd library.
 | CAPTURE | digital in | | With RATIO, 1 makes the comparator track OUT's step and hold it at STEER's fall |
 | VTREF | analog in | 0.45 V | Reference of the thresholds |
 | VTH_A | analog in | VTREF - 115 mV | Lower bound of a good step |
-| VTH_B | analog in | VTREF - 205 mV | Upper bound of a good step |
+| VTH_B | analog in | VTREF - 220 mV | Upper bound of a good step |
 | DECISION | digital out | | 1 when the output step exceeds VTREF minus the selected threshold, or the held step |
 
 The sequencer sits beside the channel and drives its control inputs. Its
