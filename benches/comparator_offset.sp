@@ -2,6 +2,12 @@
 
 .include fixture.spice
 
+* Trapezoidal integration with a 0.5 ns step. At ss_cold a 0.25 ns step
+* with either method gives the same flips, while Gear or a tighter error
+* control at 1 ns move the ratio mode's flip by 1.7 to 2.1 mV. The KLU
+* solver gives the same flips as the default one.
+.option klu
+
 .param vtref=0.45 vrest=0.52 step_size=0.15
 .param period=384.615n
 .param ratio_rise={10.5 * period + 5n} capture_rise={11 * period + 5n}

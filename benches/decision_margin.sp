@@ -5,8 +5,11 @@
 
 * Gear integration. With the trapezoidal rule and a 1 ns step the
 * comparator's floating latch side lost charge in the ratio steps at
-* ff_hot, and the flip of the step at 20/23 moved by 11 mV.
-.option method=gear
+* ff_hot, and the flip of the step at 20/23 moved by 11 mV. With Gear a
+* 0.5 ns step moves the ratio margins by 0.23 mV at ss_cold against 1 ns.
+* The KLU solver gives the same figures as the default one at ss_cold, in
+* 28% less time.
+.option method=gear klu
 
 .param vcmut=0.545 vtref=0.45
 .param period=384.615n

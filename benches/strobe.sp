@@ -39,6 +39,9 @@ X_sampler   DECISION 0 0 VDD VDD SAMPLED sky130_fd_sc_hd__inv_1
 Xdut VDD 0 IN OUT IREF RX_EN GAIN_HI TEST_EN CODE3 CODE2 CODE1 CODE0 STEER THSEL
 +    RATIO CAPTURE VTH_A VTH_B VTREF DECISION cmut_rx
 
+* The KLU solver gives the same times as the default one, in 20% less time.
+.option klu
+
 .control
 set num_threads=1
 tran 0.1n 2.4u 0 0.1n
