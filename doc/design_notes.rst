@@ -236,6 +236,20 @@ encircles -1 gets every margin negative. The test loop with a dip first
 carried a pure delay at a gain of 3, which is itself unstable, and now
 carries an all-pass lag instead.
 
+3.4 CI over its time
+--------------------
+
+With the ratio steps run over the whole sequence, a clean-clone CI took
+34 min on 8 cores, over its 30 min. Most of it was the mismatch samples of
+the decision_margin bench (about 105 s a sample) and of the
+comparator_offset bench (about 75 s), and the three self-test benches
+(about 260 s a corner each). A longer time step was no way out for the
+comparator (section 4.3). ngspice's KLU solver, switched on in those
+benches and in the strobe bench, gave the same figures to the last printed
+digit at ss_cold (decision_margin, comparator_offset) and at tt
+(self-test, strobe), in 28% less time for the decision_margin and
+self-test benches and 20% less for the strobe bench.
+
 4. Self-test
 ============
 
@@ -438,10 +452,16 @@ comparator alone, unless another bench is named.
   zeroing phase. The capacitors are now 0.25 pF (50 ns). At 0.5 and 1 pF
   the ratio mode's sigma at ss_cold rose to 2.9 mV.
 - At 0.25 pF the floating latch side is sensitive to the simulator's time
-  step. In the decision_margin bench at ff_hot with a 1 ns step the flip of
-  the ratio step at 20/23 moved by 11 mV, and with 0.5 ns it agrees with
-  ngspice's default mode within 0.2 mV. The decision_margin and
-  comparator_offset benches run at 0.5 ns.
+  step. In the decision_margin bench at ff_hot, the trapezoidal rule with a
+  1 ns step moved the flip of the ratio step at 20/23 by 11 mV. That bench
+  now runs Gear integration with a 1 ns step, and against a 0.5 ns step at
+  ss_cold its ratio margins move by 0.23 mV. The comparator_offset bench
+  runs the trapezoidal rule with a 0.5 ns step. A 0.25 ns step with either
+  method gives the same flips at ss_cold, but Gear with a 1 ns step, tried
+  to shorten CI, moved the ratio mode's flip there from +1.03 to -0.66 mV,
+  and a tighter error control (trtol = 1) at 1 ns did not mend it, so that
+  bench keeps its step. The self-test benches, which only decide pass or
+  fail, run Gear with a 2 ns step.
 - Zeroing switches three times wider moved the threshold mode's mean to
   -1.5 mV at ss_cold and did not narrow the ratio mode's spread. They were
   dropped.
@@ -703,7 +723,7 @@ the high gain's bandwidth, such as open core fingers that lower the loop
 gain, moves the gain step at 2.6 MHz without moving the ratio, and the
 window mapped to 2.6 MHz holds only for the droop of a good part. Such a
 defect passes the self-test. The coverage run records the cases met so far
-(doc/corners.rst, 5).
+(Corners and extraction, 5).
 
 5. Logic
 ========

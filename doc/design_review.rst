@@ -155,7 +155,7 @@ The findings below concern the first whole channel, simulated on the
 schematic. The table gives each finding with the repair as built and the
 bench or run that covers it. Figures are from the extracted
 core and bank at tt unless a corner is named, in the runs listed in
-doc/corners.rst and the README.
+Corners and extraction and the README.
 
 .. list-table::
    :header-rows: 1
@@ -333,7 +333,7 @@ sign-off run of the README unless another run is named.
        low-gain unit open (must pass).
      - ``make coverage``: five defects caught at all three corners, the two
        good parts passed at all three, the dead damper an escape, as
-       expected (doc/corners.rst, 5)
+       expected (Corners and extraction, 5)
 
 4. Checked and left as planned
 ==============================

@@ -123,13 +123,13 @@ mapped to 2.6 MHz, it stays inside the specification's 19 to 21 dB at every
 corner and crossing, and the good parts' own spread of gain ratio, from
 the resistors' mismatch, then reaches past its edges, so the self-test
 rejects some good parts (about 3% at tt, 2% at ss_cold and 5% at ff_hot by a normal fit of the
-margins, doc/corners.rst, 4). Both
+margins, Corners and extraction, 4). Both
 stretch goals are missed. The rail damper draws about 55 uA, and the core's
 160 uA sets both the supply current and the noise, so the two goals pull
-against each other (doc/design_notes.rst, 2.7). The drawn blocks pass their
+against each other (design notes, 2.7). The drawn blocks pass their
 own sign-off, `signoff/tia_core.toml` (open-loop gain A of at least 30) and
 `signoff/feedback_bank.toml` (the bank's resistance ratio), with DRC, LVS
-and extraction. doc/corners.rst compares the extracted and schematic
+and extraction. Corners and extraction compares the extracted and schematic
 figures and gives the crossings, mismatch and coverage runs.
 
 Each sign-off run also plants the faults below in a copy of the project
@@ -159,20 +159,20 @@ corner when its high-gain transimpedance lies under 100.0 dBOhm. The ratio
 steps fail a part whose ratio of settled transimpedances, per unit of
 current, lies outside about 20.5 to 21.3 dB (the edges as measured, with
 the comparator's ratio-mode offset), which maps to windows within 19.5 to 20.8 dB at
-2.6 MHz over the corners and crossings (doc/design_notes.rst, 4.7). At
+2.6 MHz over the corners and crossings (design notes, 4.7). At
 ss_low_cold the upper edge maps to 20.8 dB, only 0.2 dB under the
 specification's 21 dB, less than three sigma of the test's spread. The
 ratio check sees settled steps, so a defect that slows only the high gain's
 loop is not seen. `make coverage` plants eight defects and records whether
 the self-test fails each one that moves a binding row and passes each one
-that does not (doc/corners.rst, 5).
+that does not (Corners and extraction, 5).
 
 The logic rows have no process corner. The sequencer bench and the reset
 test are logic simulations, and the flow times the sequencer at its own
 slow and fast Liberty corners. The model rows come from the model bench,
 which fits the real-number model at each corner to ac and noise runs of
-the extracted channel and simulates it in Verilator. The datasheet,
-doc/datasheet.md, gives the figures as minimum, typical and maximum, with
+the extracted channel and simulates it in Verilator. The datasheet in
+doc/ gives the figures as minimum, typical and maximum, with
 the main curves and layouts.
 
 ## 4. Use
@@ -196,7 +196,7 @@ the sign-off command that judges every row of the specification. A run ends with
 failed is listed in signoff/pending, which `make test` prints.
 
 Longer runs stay outside CI. `make crossings` runs the channel at the
-five crossings of doc/corners.rst. `make mismatch` runs the decision-margin
+five crossings of Corners and extraction, 3. `make mismatch` runs the decision-margin
 bench with 100 samples at ff_hot, where its margins are least, and 40 at
 tt and ss_cold, the comparator offset bench
 with 40 at each corner, the self-test with 5 at each corner and the ac and

@@ -327,4 +327,4 @@ The ratio window is placed so that, mapped to 2.6 MHz, it lies inside the
 specification's gain step at every corner and crossing. The good parts'
 own spread of gain ratio then reaches past its edges, and the self-test
 would reject about 3 to 5% of good parts by a normal fit of the
-margins (doc/corners.rst, 4).
+margins (Corners and extraction, 4).
