@@ -2,11 +2,16 @@
 
 .include fixture.spice
 
-* Trapezoidal integration with a 0.5 ns step. At ss_cold a 0.25 ns step
-* with either method gives the same flips, while Gear or a tighter error
-* control at 1 ns move the ratio mode's flip by 1.7 to 2.1 mV. The KLU
-* solver gives the same flips as the default one.
-.option klu
+* Trapezoidal integration with a 0.5 ns step and a charge tolerance of
+* 1e-15 C in the step control. With the default 1e-14 C, mismatch sample 24
+* at ff_hot read -12.1 mV in the threshold mode and its ratio flip left the
+* search window; with 1e-15 or 1e-16 C it reads -3.1 mV, and with a
+* 0.25 ns step -3.5 mV. 1e-15 C takes 10% more time than the default and
+* 1e-16 C 22% more. Without mismatch the flips stay within 0.4 mV of a
+* 0.25 ns step at ss_cold and ff_hot. Gear with a 1 ns step moved the
+* ratio mode's flip at ss_cold by 1.7 to 2.1 mV, with or without a tighter
+* tolerance. The KLU solver gives the same flips as the default one.
+.option klu chgtol=1e-15
 
 .param vtref=0.45 vrest=0.52 step_size=0.15
 .param period=384.615n

@@ -248,7 +248,10 @@ comparator (section 4.3). ngspice's KLU solver, switched on in those
 benches and in the strobe bench, gave the same figures to the last printed
 digit at ss_cold (decision_margin, comparator_offset) and at tt
 (self-test, strobe), in 28% less time for the decision_margin and
-self-test benches and 20% less for the strobe bench.
+self-test benches and 20% less for the strobe bench. The decision_margin
+bench's threshold searches now take 18 strobes in place of 24 at the same
+resolution, and the comparator_offset bench's tighter charge tolerance
+costs 10% (section 4.3).
 
 4. Self-test
 ============
@@ -462,6 +465,23 @@ comparator alone, unless another bench is named.
   and a tighter error control (trtol = 1) at 1 ns did not mend it, so that
   bench keeps its step. The self-test benches, which only decide pass or
   fail, run Gear with a 2 ns step.
+- In ``make mismatch`` the comparator_offset bench read -12.1 mV in the
+  threshold mode at ff_hot, sample 24, and its ratio flip left the search
+  window, so the run gave no figure. The same sample with a 0.25 ns step
+  reads -3.5 mV: the step control's default charge tolerance, 1e-14 C, is
+  coarse against the femtocoulombs on the floating latch side. With
+  1e-15 C it reads -3.1 mV, at 10% more time, and the flips without
+  mismatch stay within 0.4 mV of a 0.25 ns step at ss_cold and ff_hot.
+  The bench now runs with 1e-15 C. The decision_margin bench with 1e-16 C
+  gave the same margins as a 0.5 ns step at ss_cold but took 1.8 times as
+  long, and keeps the default.
+- To shorten CI, the decision_margin bench's threshold searches start from
+  a narrower bracket (12 mV either side of the step for VTH_A, 6 mV either
+  side of VTH_A's flip for VTH_B) with the same 0.75 mV resolution, so the
+  ratio steps begin at strobe 19 in place of 25. The ratio step at 20/23
+  then reads 5.15 mV at tt without mismatch in place of 4.94 mV, and the
+  one at 22/23 8.13 mV as before, so that step's figure carries about
+  0.2 mV of the channel's slow settling after the bench's start.
 - Zeroing switches three times wider moved the threshold mode's mean to
   -1.5 mV at ss_cold and did not narrow the ratio mode's spread. They were
   dropped.

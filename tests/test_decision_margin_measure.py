@@ -34,15 +34,15 @@ ROW_FIGURES = ["margin_mv", "ratio_lower_margin_mv", "ratio_upper_margin_mv", "e
 
 
 def run_deck(tmp_path, level_a_mv, level_b_mv, offset_a_mv, offset_b_mv, lower_flip_mv, upper_flip_mv,
-             ratio_rise=24.5):
+             ratio_rise=18.5):
     """Runs the bench's control section on a part that flips at known steps.
 
     Each threshold path flips its offset below the step, and each ratio step
     where the compared step reaches the given flip."""
     lower_scale = lower_flip_mv / HELD_MV
     upper_scale = upper_flip_mv / HELD_MV
-    first_on, first_off = 25 * PERIOD + 5e-9, 27 * PERIOD + 5e-9
-    second_on, second_off = 37 * PERIOD + 5e-9, 39 * PERIOD + 5e-9
+    first_on, first_off = 19 * PERIOD + 5e-9, 21 * PERIOD + 5e-9
+    second_on, second_off = 31 * PERIOD + 5e-9, 33 * PERIOD + 5e-9
     capture = " ".join(f"{time:.6e} {low} {time + 1e-9:.6e} {high}" for time, low, high in [
         (first_on, 0, 1.8), (first_off, 1.8, 0), (second_on, 0, 1.8), (second_off, 1.8, 0)])
     deck = "\n".join([
@@ -160,7 +160,7 @@ def test_no_margin_when_a_flip_leaves_its_window(tmp_path, offset_b_mv, upper_fl
         assert name not in figures
 
 
-@pytest.mark.parametrize("ratio_rise", [25.5, 23.5], ids=["late", "early"])
+@pytest.mark.parametrize("ratio_rise", [19.5, 17.5], ids=["late", "early"])
 def test_no_margin_when_ratio_leaves_the_plan(tmp_path, ratio_rise):
     figures, lines = run_deck(tmp_path, 120, 190, 1.7, 2.5, 144, 159, ratio_rise=ratio_rise)
     assert "margin_high_a_mv" in figures
