@@ -186,15 +186,12 @@ mismatch.
      - 85
      - high
 
-The run on this revision gave the figures below. It shared the machine
-with the mismatch, coverage and sign-off runs, and its self-test benches and
-the decision_margin bench at ss_low_cold did not finish within their
-time-outs there, so they were run again on their own with ``signoff sim``
-on the same configuration. The rerun of the self-test benches was stopped
-for time, so their rows read not run on this revision. On the previous
-revision all three passed at every crossing. The comparator offset and
-decision_margin benches run without mismatch. The decision_margin bench is
-new in this configuration.
+The run on this revision (``make crossings``, 23:29 to 23:37, alone on
+the machine) gave the figures below. The comparator offset and
+decision_margin benches run without mismatch. The run ended SIGNOFF FAIL
+only because signoff/pending still held the row of the threshold steps'
+margin at ff_low_hot, which this revision meets; that row is removed, and
+the one open row, the ratio step at 20/23, is listed there.
 
 .. list-table::
    :header-rows: 1
@@ -286,10 +283,10 @@ new in this configuration.
    * - Strobe order (ns)
      - at least 10
      - 23.8
-     - 24.5
+     - 27.7
      - 17.4
-     - 38.2
-     - 28.5
+     - 39.0
+     - 29.5
    * - VNW move in test mode (mV)
      - at most 5
      - 0.014
@@ -299,18 +296,18 @@ new in this configuration.
      - 0.045
    * - Comparator offset, no mismatch (mV)
      - at most 12
-     - 3.47
+     - 3.28
      - 0.84
-     - 3.09
-     - 1.59
+     - 3.28
+     - 1.78
      - 0.66
    * - Decision margin, threshold steps (mV)
      - at least 5
      - 10.0
-     - 4.8
+     - 19.8
      - 25.0
-     - 12.7
-     - 16.6
+     - 27.7
+     - 31.6
    * - Margin, ratio step at 20/23 (mV)
      - at least 5
      - 3.31
@@ -327,33 +324,34 @@ new in this configuration.
      - 8.44
    * - Self-test pass
      - 1
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
    * - Self-test window fail reported
      - 1
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
    * - Upper step fails for CODE_HIGH = 2
      - 1
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
 
 THD at ff_low_hot, the crossing that missed on the first channel, is
--49.7 dB. Two self-test margins miss their bounds at crossings and stand in
-signoff/pending. At ff_low_hot the transimpedance is the highest of all
-corners and crossings, and the low-gain step at code 12 reaches 200 mV,
-4.8 mV under VTH_B, whose place was chosen from the three sign-off
-corners. The ratio step against 20/23 of the held step leaves 3.1 mV at
-ff_low_hot and 4.7 mV at ff_high_cold. The window of the ratio steps,
+-49.7 dB. At ff_low_hot the transimpedance is the highest of all corners
+and crossings, and the low-gain step at code 12 reaches 200 mV. On the
+previous revision VTH_B lay 205 mV below VTREF and that step's margin was
+4.8 mV; VTH_B now lies 220 mV below VTREF (design notes, 4.4) and the
+margin is 19.8 mV. The ratio step against 20/23 of the held step leaves
+3.3, 3.1 and 4.7 mV at ss_low_cold, ff_low_hot and ff_high_cold, under its
+5 mV bound, and stands in signoff/pending. The window of the ratio steps,
 mapped to 2.6 MHz at each crossing, is given in the design notes, 4.7.
 
 4. Mismatch
@@ -362,13 +360,13 @@ mapped to 2.6 MHz at each crossing, is given in the design notes, 4.7.
 ``make mismatch`` runs the benches below with fixed-seed mismatch samples,
 with the core and bank extracted. Each sample's seed is its number, so
 sample 35 is the same draw at every corner, and samples 1 to 20 repeat the
-sign-off run's. On this revision the decision_margin bench ran 60 samples
-at ff_hot, where its margins are least, and the sign-off run's 20 samples
-stand for tt and ss_cold. The run shared the machine with the crossings,
-coverage and sign-off runs from 17:12 to 19:00 and was stopped there for
-time, so some of its runs are short of their samples or were not run, as the
-table says. Its decision_margin run misses the ratio rows' bounds in some
-samples, so make would end with an error.
+sign-off run's. The decision_margin and comparator_offset runs were made on
+this revision, in a clone of its own, alone on the machine (22:43 to 23:29).
+The self-test, ac and supply runs were made on the commit before this
+revision's last change to those two benches, which leaves their own
+benches and every circuit as they are (21:01 to 21:58); they were not run
+again. The decision_margin runs miss the ratio rows' bounds in some
+samples, so make ends with an error.
 
 .. list-table::
    :header-rows: 1
@@ -378,21 +376,29 @@ samples, so make would end with an error.
      - Samples
      - Result
    * - decision_margin
+     - tt
+     - 40
+     - threshold steps 35.3 mV least; ratio step at 20/23 1.47 mV least, under 5 mV in 13, negative in none; ratio step at 22/23 2.98 mV least, under 5 mV in 11, negative in none
+   * - decision_margin
+     - ss_cold
+     - 40
+     - threshold steps 35.9 mV least; ratio step at 20/23 0.66 mV least, under 5 mV in 7, negative in none; ratio step at 22/23 1.36 mV least, under 5 mV in 15, negative in none
+   * - decision_margin
      - ff_hot
-     - 49 of 60
-     - threshold steps 20.9 mV least; ratio step at 20/23 -0.82 mV least, under 5 mV in 14, negative in 1; ratio step at 22/23 0.75 mV least, under 5 mV in 24, negative in 0
+     - 100
+     - threshold steps 20.9 mV least; ratio step at 20/23 -0.82 mV least (sample 56), under 5 mV in 26, negative in 1; ratio step at 22/23 -1.20 mV least (sample 96), under 5 mV in 45, negative in 2 (samples 75 and 96)
    * - comparator_offset
      - tt
-     - 34 of 40
-     - threshold mode -3.3 to 2.3 mV (sigma 1.43), ratio mode -1.6 to 3.5 mV, drift along the positions 0.75 mV at most, worst 3.5 mV
+     - 40
+     - threshold mode -3.1 to 2.3 mV (mean 0.21, sigma 1.29), ratio mode -1.2 to 3.7 mV (mean 1.23, sigma 1.30), ratio less threshold mode 1.01 mV mean (sigma 0.63), drift along the positions 1.5 mV at most, worst 3.7 mV
    * - comparator_offset
      - ss_cold
-     - 8 of 40
-     - threshold mode -1.4 to 2.2 mV (sigma 1.17), ratio mode -4.8 to 0.8 mV, drift along the positions 1.12 mV at most, worst 4.8 mV
+     - 40
+     - threshold mode -1.4 to 2.5 mV (mean 0.76, sigma 1.14), ratio mode -4.6 to 2.3 mV (mean -0.48, sigma 1.74), ratio less threshold mode -1.24 mV mean (sigma 1.33), drift 1.5 mV at most, worst 4.6 mV
    * - comparator_offset
      - ff_hot
      - 40
-     - not run, for time
+     - threshold mode -4.2 to 3.7 mV (mean 0.31, sigma 1.74), ratio mode -2.2 to 4.5 mV (mean 1.56, sigma 1.72), ratio less threshold mode 1.25 mV mean (sigma 0.61), drift 0.75 mV at most, worst 4.8 mV
    * - ac
      - tt
      - 20
@@ -404,68 +410,86 @@ samples, so make would end with an error.
    * - selftest
      - tt, ss_cold, ff_hot
      - 5 each
-     - not run on this revision, for time
+     - status word 1021 (pass) in all fifteen
 
-The margins of the self-test's steps over these samples are given below,
-with the sign-off run's 20 samples at tt and ss_cold. A good part fails a
-step when its margin, less the decision noise, falls under zero. Taking the
-margin over the samples as normal and adding the decision noise (0.85 mV
-rms for a threshold step, 1.2 mV for a ratio step) gives the false-reject
-estimates after the table, which are estimates from the mean and sigma and
-not counts.
+Every row that these runs hold is met in every sample but the two ratio
+rows. The comparator's worst offset over 120 samples, 4.8 mV, stays under
+its 8 mV bound, and the threshold steps keep 20.9 mV or more over 180
+samples. In the first run of this revision's comparator_offset bench,
+ff_hot sample 24 read -12.1 mV and gave no figure; a 0.25 ns step read
+-3.5 mV there, and the bench now runs with a tighter charge tolerance
+(design notes, 4.3).
+
+The margins of the self-test's steps over the decision_margin samples are
+given below. A good part fails a step when its margin, less the decision
+noise, falls under zero. Taking the margin over the samples as normal and
+adding the decision noise (0.85 mV rms for a threshold step, 1.2 mV for a
+ratio step) gives the false-reject estimates after the table, which are
+estimates from the mean and sigma and not counts.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt (20 samples)
-     - ss_cold (20 samples)
-     - ff_hot (49 samples)
+     - tt (40 samples)
+     - ss_cold (40 samples)
+     - ff_hot (100 samples)
 
    * - High-gain step, code 1 (mV)
-     - 149.19 to 156.96
-     - 158.47 to 167.27
+     - 147.76 to 156.96
+     - 156.65 to 167.27
      - 135.17 to 143.84
    * - Low-gain step, code 12 (mV)
-     - 160.90 to 169.69
-     - 172.64 to 182.55
-     - 146.63 to 156.64
+     - 160.90 to 170.99
+     - 172.64 to 183.94
+     - 146.64 to 156.64
    * - Gain ratio per unit of current (dB)
-     - 20.64 to 21.12
-     - 20.55 to 21.04
-     - 20.53 to 21.20
+     - 20.50 to 21.13 (sigma 0.144)
+     - 20.39 to 21.04 (sigma 0.150)
+     - 20.53 to 21.20 (sigma 0.139)
    * - Lower edge, 20/23 (dB)
-     - 20.34 to 20.70
-     - 20.28 to 20.64
-     - 20.23 to 20.73
+     - 20.34 to 20.70 (sigma 0.083)
+     - 20.27 to 20.64 (sigma 0.083)
+     - 20.23 to 20.83 (sigma 0.120)
    * - Upper edge, 22/23 (dB)
-     - 21.11 to 21.44
-     - 21.03 to 21.32
-     - 20.99 to 21.48
+     - 21.11 to 21.44 (sigma 0.074)
+     - 20.98 to 21.32 (sigma 0.078)
+     - 20.99 to 21.55 (sigma 0.109)
    * - Least margin of the four threshold steps (mV)
-     - 35.30 least, 37.26 mean, 1.43 sigma
-     - 20.90 least, 26.79 mean, 4.05 sigma
-     - 20.92 least, 26.71 mean, 2.10 sigma
+     - 35.30 least, 39.48 mean, 2.35 sigma
+     - 35.95 least, 41.78 mean, 3.41 sigma
+     - 20.92 least, 26.82 mean, 2.08 sigma
    * - Margin, ratio step at 20/23 (mV)
-     - 1.91 least, 5.95 mean, 2.73 sigma
-     - 1.13 least, 6.63 mean, 2.57 sigma
-     - -0.82 least, 6.81 mean, 2.77 sigma
+     - 1.47 least, 6.23 mean, 2.47 sigma
+     - 0.66 least, 6.86 mean, 2.66 sigma
+     - -0.82 least, 6.77 mean, 2.72 sigma
    * - Margin, ratio step at 22/23 (mV)
-     - 2.98 least, 7.13 mean, 2.79 sigma
-     - 2.96 least, 6.65 mean, 2.66 sigma
-     - 0.75 least, 5.33 mean, 2.84 sigma
+     - 2.98 least, 6.91 mean, 2.51 sigma
+     - 1.36 least, 6.35 mean, 2.64 sigma
+     - -1.20 least, 5.43 mean, 2.79 sigma
 
 Taking each margin over the samples as normal and adding the decision
-noise gives the share of good parts that fail a step: 2.3% and 1.0% at tt
-for the steps at 20/23 and 22/23, 1.0% and 1.1% at ss_cold, and 1.2% and
-4.2% at ff_hot, about 3%, 2% and 5% in all, and none worth naming for the
+noise gives the share of good parts that fail a step: 1.2% and 0.7% at tt
+for the steps at 20/23 and 22/23, 0.9% and 1.4% at ss_cold, and 1.1% and
+3.7% at ff_hot, about 2%, 2% and 5% in all, and none worth naming for the
 threshold steps. These are estimates from the mean and sigma, not counts.
-One sample of 49 at ff_hot (sample 56, a part whose gain ratio of 20.61 dB
-maps to about 19.9 dB at 2.6 MHz) failed the step at 20/23 outright. The cause is the good parts' own
-spread of gain ratio, 0.14 dB sigma over the samples, which comes mostly
-from the resistors' mismatch and moves the gain step at 2.6 MHz by as
-much. Edges placed so that the window stays on the specification at every
-corner leave that spread too little room (design notes, 4.7).
+Three of the 100 samples at ff_hot fail a ratio step outright: sample 56,
+a part whose gain ratio of 20.61 dB maps to about 19.9 dB at 2.6 MHz, at
+20/23, and samples 75 and 96, whose ratios of 21.12 and 21.14 dB map to
+about 20.4 dB, at 22/23, where the comparator's ratio-mode offset put the
+upper edge at 21.05 and 21.06 dB.
+
+Samples 1 to 20 at tt, paired between the ac run and the sign-off run's
+decision_margin bench, split the spread of the ratio margin. The part's
+own gain step at 2.6 MHz spreads 0.092 dB sigma. Its gain ratio per unit
+of current spreads 0.136 dB, and the difference of the two, 0.080 dB
+sigma, is mostly the injector's ratio of code 1 to code 12, which the
+self-test reads as gain. The lower edge spreads 0.099 dB, the comparator's
+ratio-mode offset and scale. The test's own spread is thus about 0.13 dB
+sigma, more than the part's 0.09 dB, and the two make the ratio margin's
+0.16 dB (about 2.5 mV). Edges placed so that the window stays on the
+specification at every corner leave that spread too little room (design
+notes, 4.7).
 
 5. Defect coverage
 ==================

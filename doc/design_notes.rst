@@ -322,7 +322,7 @@ one size with 20/23 of it, and each of the counted positions 4 to 11 keeps
 its own bracket on the flip over five runs. The table below gives the
 comparator before the repairs of section 4.3, from the previous revision's
 20 samples a corner with its ratio search that alternated the decisions,
-and after them, from the sign-off run on this revision (20 samples a
+and after them, from ``make mismatch`` on this revision (40 samples a
 corner, the ratio sequence above, the ratio mode's figure being the mean of
 the most and least of its eight positions).
 
@@ -336,32 +336,34 @@ the most and least of its eight positions).
      - After, ratio mode, mean and sigma (mV)
      - After, ratio less threshold mode, mean and range (mV)
      - After, worst of both (mV)
-   * - tt (20 samples)
+   * - tt (before 20, after 40 samples)
      - -0.07, 1.47
      - 4.93, 1.49
-     - -0.07, 1.47
-     - 0.82, 1.57
-     - 0.89, -1.69 to 2.16
-     - 3.47
-   * - ss_cold (20 samples)
+     - 0.21, 1.29
+     - 1.23, 1.30
+     - 1.01, 0.00 to 2.44
+     - 3.66
+   * - ss_cold (before 20, after 40 samples)
      - -0.84, 1.40
      - 1.23, 1.37
-     - 0.58, 1.22
-     - -0.86, 1.69
-     - -1.44, -3.37 to 0.19
-     - 4.78
-   * - ff_hot (20 samples)
+     - 0.76, 1.14
+     - -0.48, 1.74
+     - -1.24, -3.56 to 0.19
+     - 4.59
+   * - ff_hot (before 20, after 40 samples)
      - 0.43, 1.77
      - 4.44, 1.88
-     - 0.24, 1.79
-     - 1.22, 1.80
-     - 0.97, -0.56 to 1.88
-     - 4.59
+     - 0.31, 1.74
+     - 1.56, 1.72
+     - 1.25, 0.19 to 2.06
+     - 4.78
 
-The ratio mode now sits 0.9 and 1.0 mV above the threshold mode at tt and
-ff_hot, inside the aim of 1 mV, and 1.4 mV below it at ss_cold, outside it.
-The sigma is as before. Along the eight counted positions the flips moved
-by 1.1 mV at most, and within the bench's resolution in most samples.
+The ratio mode now sits 1.01 and 1.25 mV above the threshold mode at tt
+and ff_hot, and 1.24 mV below it at ss_cold, against 5.0, 2.1 and 4.0 mV
+before and an aim of 1 mV, which all three miss by up to a quarter of a
+millivolt. The sigma is as before. Along the eight
+counted positions the flips moved by 1.5 mV at most, and by more than
+0.4 mV in 6 or 7 samples of 40 a corner.
 
 4.3 Failures met on the way
 ---------------------------
@@ -550,50 +552,29 @@ high gain, of which positions 4 to 11 count. In those eight cycles the
 element's own current moves the compared step, and a bisection over them
 finds the ratio step's own flip, offset and scale included. The margin of
 a ratio step is the distance of the part's compared step from that flip,
-in mV of OUT's step. The table below gives the sign-off run's 20 samples at
-tt and ss_cold and the samples of ``make mismatch`` at ff_hot (49 of its 60
-finished before the run was stopped for time).
+in mV of OUT's step. ``make mismatch`` ran it with 40 samples at tt and
+ss_cold and 100 at ff_hot; its figures and the margins' mean and sigma are
+tabulated in Corners and extraction, 4. In short:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt (20 samples)
-     - ss_cold (20 samples)
-     - ff_hot (49 samples)
-
-   * - High-gain step, code 1 (mV)
-     - 149.19 to 156.96
-     - 158.47 to 167.27
-     - 135.17 to 143.84
-   * - Low-gain step, code 12 (mV)
-     - 160.90 to 169.69
-     - 172.64 to 182.55
-     - 146.63 to 156.64
-   * - Gain ratio per unit of current (dB)
-     - 20.64 to 21.12
-     - 20.55 to 21.04
-     - 20.53 to 21.20
-   * - Lower edge, 20/23 (dB)
-     - 20.34 to 20.70
-     - 20.28 to 20.64
-     - 20.23 to 20.73
-   * - Upper edge, 22/23 (dB)
-     - 21.11 to 21.44
-     - 21.03 to 21.32
-     - 20.99 to 21.48
+     - tt (40 samples)
+     - ss_cold (40 samples)
+     - ff_hot (100 samples)
    * - Least margin of the four threshold steps (mV)
-     - 35.30 least, 37.26 mean, 1.43 sigma
-     - 20.90 least, 26.79 mean, 4.05 sigma
-     - 20.92 least, 26.71 mean, 2.10 sigma
+     - 35.30
+     - 35.95
+     - 20.92
    * - Margin, ratio step at 20/23 (mV)
-     - 1.91 least, 5.95 mean, 2.73 sigma
-     - 1.13 least, 6.63 mean, 2.57 sigma
-     - -0.82 least, 6.81 mean, 2.77 sigma
+     - 1.47 least, 6.23 mean, 2.47 sigma
+     - 0.66 least, 6.86 mean, 2.66 sigma
+     - -0.82 least, 6.77 mean, 2.72 sigma
    * - Margin, ratio step at 22/23 (mV)
-     - 2.98 least, 7.13 mean, 2.79 sigma
-     - 2.96 least, 6.65 mean, 2.66 sigma
-     - 0.75 least, 5.33 mean, 2.84 sigma
+     - 2.98 least, 6.91 mean, 2.51 sigma
+     - 1.36 least, 6.35 mean, 2.64 sigma
+     - -1.20 least, 5.43 mean, 2.79 sigma
 
 Each bound stands beside its row in signoff/cmut_rx.toml and covers only
 what the bench can't see. The threshold steps' bound (5 mV) is four sigma
@@ -605,16 +586,17 @@ search. The comparator's offset, its scale and every systematic part of
 the steps are inside the measured figures and in no bound.
 
 Taking each margin over the samples as normal and adding the decision
-noise gives the share of good parts that fail a step: 2.3% and 1.0% at tt
-for the steps at 20/23 and 22/23, 1.0% and 1.1% at ss_cold, and 1.2% and
-4.2% at ff_hot, about 3%, 2% and 5% in all, and none worth naming for the
+noise gives the share of good parts that fail a step: about 2% at tt, 2%
+at ss_cold and 5% at ff_hot in all, and none worth naming for the
 threshold steps. These are estimates from the mean and sigma, not counts.
-One sample of 49 at ff_hot (sample 56, a part whose gain ratio of 20.61 dB
-maps to about 19.9 dB at 2.6 MHz) failed the step at 20/23 outright. The cause is the good parts' own
-spread of gain ratio, 0.14 dB sigma over the samples, which comes mostly
-from the resistors' mismatch and moves the gain step at 2.6 MHz by as
-much. Edges placed so that the window stays on the specification at every
-corner leave that spread too little room (section 4.7).
+Three of 100 samples at ff_hot fail a ratio step outright. The margin's
+spread, about 0.16 dB of gain ratio, is the part's own gain-step spread
+(0.09 dB sigma in the ac bench) and the test's own spread
+(about 0.13 dB: the injector's ratio of code 1 to code 12, 0.08 dB, and
+the comparator's ratio-mode offset, 0.10 dB), from samples 1 to 20 at tt
+paired between the ac and decision_margin benches. Edges placed so that
+the window stays on the specification at every corner leave that spread
+too little room (section 4.7).
 
 4.6 Noise
 ---------
@@ -633,20 +615,21 @@ no periodic noise analysis.
 
 The ratio steps see the settled steps, which follow the gain ratio at low
 frequency, while the specification's gain step is taken at 2.6 MHz. The
-low-gain transimpedance is flat to 2.6 MHz, but the high gain falls 0.48
-to 1.01 dB over that range, so the self-test's ratio lies that much above
+low-gain transimpedance is flat to 2.6 MHz, but the high gain falls 0.47
+to 1.10 dB over that range, so the self-test's ratio lies that much above
 the gain step, by an amount that depends on the corner. The window's edges
-are placed so that, at every corner and crossing, the window mapped to
+were placed so that, at every corner and crossing, the window mapped to
 2.6 MHz lies inside the specification's 19 to 21 dB with three sigma of the
-test's own spread to spare. The design's estimate of that spread was the
+test's own spread to spare; as measured, that holds everywhere but at
+ss_low_cold (below). The design's estimate of that spread was the
 bit-0 unit's mismatch (0.9%) and a comparator offset of about 1 mV, about
-0.1 dB in all, which with a droop of 0.48 to 1.01 dB called for edges at
+0.1 dB in all, which with the droop then estimated, 0.48 to 1.01 dB, called for edges at
 20.31 dB or above and 21.19 dB or below. The scales 20/23 and 22/23 on
 code 12 give 20.37 and 21.20 dB. As measured, the edges lie 0.1 to 0.26 dB
 higher, because the comparator's ratio mode carries 2 to 3 mV of offset in
-the channel, and they spread by 0.09 to 0.13 dB sigma over 20 samples (the
-sign-off run's decision_margin bench). With the bit-0 unit the test's
-spread is thus about 0.15 dB sigma.
+the channel, and they spread by 0.07 to 0.12 dB sigma over the samples of
+``make mismatch``. With the injector's ratio of code 1 to code 12 the
+test's spread is about 0.13 dB sigma (Corners and extraction, 4).
 
 The table below maps the edges at each corner. The edges are those that
 the decision_margin bench measures without mismatch (edge_lower_db and
@@ -656,8 +639,7 @@ the part's ratio in the same bench (gain_ratio_lower_db) less the ac
 bench's gain step at 2.6 MHz, and the mapped window is the edges less the
 droop. The runs are ``signoff sim signoff/cmut_rx.toml decision_margin --samples 0`` at the
 three sign-off corners, with the sign-off run's ac figures, and ``make
-crossings`` at the crossings, whose decision_margin bench at ss_low_cold
-was run again on its own.
+crossings`` at the crossings, all on this revision.
 
 .. list-table::
    :header-rows: 1
@@ -673,9 +655,9 @@ was run again on its own.
      - 20.14
      - 20.86
      - 0.72
-     - 20.57 to 21.30
-     - 19.85 to 20.58
-     - 0.85 and 0.42
+     - 20.56 to 21.30
+     - 19.84 to 20.58
+     - 0.84 and 0.42
    * - ss_cold
      - 20.01
      - 20.77
@@ -729,7 +711,7 @@ was run again on its own.
 The window keeps 0.42 dB or more from 19 and 21 dB at every corner and
 crossing but ss_low_cold, about three sigma of the test's spread. At
 ss_low_cold the high gain droops least, 0.47 dB, and the upper edge maps to
-20.80 dB, only 0.20 dB under 21 dB, about 1.3 sigma. A part there whose gain
+20.80 dB, only 0.20 dB under 21 dB, about 1.5 sigma. A part there whose gain
 step lies a little above 21 dB can pass the self-test. Moving the upper edge
 down by that much would cut the margin of good parts at ff_hot, which
 already leaves about 4% of them failing the step (section 4.5).

@@ -299,10 +299,11 @@ sign-off run of the README unless another run is named.
        high passed there.
      - Both ratio steps hold code 12 and scale the held step by 20/23 and
        22/23 in the comparator's capacitor, which puts the edges at 20.37
-       and 21.20 dB of ratio. The mapped window lies inside 19 to 21 dB
-       with three sigma of the test's spread at every corner and crossing.
-       Bit 0 of the injector is four devices, halving its mismatch
-       (design notes, 4.7).
+       and 21.20 dB of ratio. As measured, the mapped window lies inside
+       19 to 21 dB at every corner and crossing, with 0.42 dB or more to
+       spare at all but ss_low_cold, where the upper edge maps to 20.80 dB
+       (about 1.3 sigma of the test's spread). Bit 0 of the injector is
+       four devices, halving its mismatch (design notes, 4.7).
      - decision_margin (edge_lower_db, edge_upper_db, gain_ratio_lower_db)
        with the ac bench, at the three corners and in ``make crossings``;
        edges 20.57 and 21.30 dB of gain ratio at tt without mismatch, window at 2.6 MHz 19.85 to 20.58 dB there; per corner and crossing in the design notes, 4.7

@@ -98,11 +98,11 @@ are the worst of 20 mismatch samples at each corner.
 | Upper-threshold step fails for CODE_HIGH = 2 (project row) | 1 | 1 | 1 | 1 |
 | VREG impedance, 1.3 to 3.9 MHz (Ohm, project row) | at most 130 | 59 | 53 | 66 |
 | VDD to OUT, 1.3 to 3.9 MHz (dB, project row) | at most -30 | -42.0 | -32.8 | -42.9 |
-| Injector release after the decision (ns, project row) | at least 10 | 28.2 | 36.9 | 20.8 |
-| VNW move from receive to test mode (mV, project row) | at most 5 | 0.016 | 0.022 | 0.21 |
-| Comparator offset alone, threshold mode and each counted ratio position (mV, project row) | at most 8 | 3.5 | 4.8 | 4.6 |
-| Least decision margin, four threshold steps (mV, project row) | at least 5 | 35.3 | 20.9 | 23.4 |
-| Ratio step against 20/23 of the held step, margin (mV, project row) | at least 5 | 1.91 | 1.13 | 3.11 |
+| Injector release after the decision (ns, project row) | at least 10 | 28.3 | 37.0 | 20.8 |
+| VNW move from receive to test mode (mV, project row) | at most 5 | 0.014 | 0.022 | 0.21 |
+| Comparator offset alone, threshold mode and each counted ratio position (mV, project row) | at most 8 | 3.1 | 4.6 | 4.2 |
+| Least decision margin, four threshold steps (mV, project row) | at least 5 | 35.3 | 35.9 | 23.4 |
+| Ratio step against 20/23 of the held step, margin (mV, project row) | at least 5 | 2.13 | 1.13 | 3.11 |
 | Ratio step against 22/23 of the held step, margin (mV, project row) | at least 5 | 2.98 | 2.97 | 0.75 |
 | Model against transistors, Zt at 2.6 MHz (dB) | at most 0.5 | 0.0014 | 0.0013 | 0.0015 |
 | Model's own gain step at 2.6 MHz (dB, project row) | 19 to 21 | 20.14 | 20.01 | 20.22 |
@@ -116,14 +116,17 @@ The comparator offset, decision-margin and ratio rows are the worst of 20
 fixed-seed mismatch samples at each corner, like the injector row. The
 ratio rows are measured from each ratio step's own flip, over the eight
 counted cycles of the sequence. Both stand open in signoff/pending: the
-ratio step against 20/23 of the held step leaves under 5 mV at tt and
-ss_cold even without mismatch, and the one against 22/23 leaves 5.6 mV at
+ratio step against 20/23 of the held step leaves under 5 mV at ss_cold
+even without mismatch (4.9 mV), and the one against 22/23 leaves 5.6 mV at
 ff_hot, which mismatch samples fall under. The window is placed so that,
 mapped to 2.6 MHz, it stays inside the specification's 19 to 21 dB at every
-corner and crossing, and the good parts' own spread of gain ratio, from
-the resistors' mismatch, then reaches past its edges, so the self-test
-rejects some good parts (about 3% at tt, 2% at ss_cold and 5% at ff_hot by a normal fit of the
-margins, Corners and extraction, 4). Both
+corner and crossing. The margins then spread about 2.5 mV sigma, from the
+part's own gain-step spread (0.09 dB) and the test's own spread (about
+0.13 dB, the injector's ratio of code 1 to code 12 and the comparator's
+ratio-mode offset), and reach past the edges, so the self-test rejects some
+good parts: about 2% at tt and ss_cold and 5% at ff_hot by a normal fit
+of the margins of `make mismatch`, in which 3 of 100 good parts at ff_hot
+fail a ratio step (Corners and extraction, 4). Both
 stretch goals are missed. The rail damper draws about 55 uA, and the core's
 160 uA sets both the supply current and the noise, so the two goals pull
 against each other (design notes, 2.7). The drawn blocks pass their
@@ -153,7 +156,7 @@ The self-test levels are given below. The thresholds are set below VTREF
 | CODE_LOW (low gain) | 12 |
 | Ratio steps | low-gain step held at code 12, CODE_HIGH compared with 20/23 (THSEL 0) and 22/23 (THSEL 1) of it |
 
-The comparator samples OUT's step and cancels its own offset, 1.2 to 1.8 mV
+The comparator samples OUT's step and cancels its own offset, 1.1 to 1.7 mV
 sigma over the corners in the threshold mode. A part fails step 1 at every
 corner when its high-gain transimpedance lies under 100.0 dBOhm. The ratio
 steps fail a part whose ratio of settled transimpedances, per unit of

@@ -31,7 +31,7 @@ reports pass or fail on one serial pin.
 - THD of -61 dB or better at 30 uApp, low gain
 - 0.25 mA from 1.8 V in receive, RX_EN power-down
 - Start-up within 6.1 us from power-up or RX_EN at every corner
-- Self-test with a 1.0 uA-a-step injector, an offset-cancelled comparator (1.2 to 1.8 mV sigma in the threshold mode), six steps including a ratiometric gain-step check, and a 10-bit status word
+- Self-test with a 1.0 uA-a-step injector, an offset-cancelled comparator (1.1 to 1.7 mV sigma in the threshold mode, 40 samples a corner), six steps including a ratiometric gain-step check, and a 10-bit status word
 - Inverter core and feedback bank drawn in Magic and signed off extracted, the sequencer placed and routed on sky130hd
 - Real-number SystemVerilog model of the channel fitted at each corner
 
@@ -124,16 +124,16 @@ over mismatch samples where the run column says so. The runs are
 | Parameter | Conditions | Min | Typ | Max | Unit | Run, view |
 |---|---|---|---|---|---|---|
 | Transimpedance, high gain | 2.6 MHz | 102.23 | 103.01 | 103.60 | dBOhm | S, extracted |
-| Transimpedance, high gain, mismatch | 2.6 MHz, tt, 20 samples | 102.98 | | 103.04 | dBOhm | M, extracted |
+| Transimpedance, high gain, mismatch | 2.6 MHz, tt, 20 samples | 102.95 | | 103.04 | dBOhm | M, extracted |
 | Transimpedance, low gain | 2.6 MHz | 82.00 | 82.87 | 83.59 | dBOhm | S (model bench), extracted |
 | Flatness, high gain | 1.3 to 3.9 MHz | 1.22 | 1.31 | 1.44 | dB | S, extracted |
 | Gain step | 2.6 MHz | 20.02 | 20.14 | 20.23 | dB | S, extracted |
-| Gain step, mismatch | 2.6 MHz, tt, 20 samples | 19.94 | | 20.29 | dB | M, extracted |
+| Gain step, mismatch | 2.6 MHz, tt, 20 samples | 20.01 | | 20.35 | dB | M, extracted |
 | Input-referred noise | 1.3 to 3.9 MHz, high gain, .noise | 0.761 | 0.872 | 1.015 | nArms | S, extracted |
 | Input-referred noise density | white level of the fit, high gain | 0.317 | 0.356 | 0.406 | pA/rtHz | S (model bench), model |
 | THD, low gain | 30 uApp at 2.6 MHz | -69.2 | -65.0 | -61.4 | dB | S, extracted |
 | Supply current, receive | high gain, test off, tt | | 0.251 | | mA | S, extracted |
-| Supply current, receive, mismatch | tt, 20 samples | 0.228 | | 0.275 | mA | M, extracted |
+| Supply current, receive, mismatch | tt, 20 samples | 0.214 | | 0.265 | mA | M, extracted |
 | Supply current, power-down | RX_EN low, IREF still sourced | 10.00 | 10.00 | 10.57 | uA | D, extracted |
 | Phase margin, TIA loop | worse gain | 65.8 | 66.0 | 66.8 | deg | S, extracted |
 | Phase margin, regulator | worst loop and crossing | 49.4 | 50.4 | 52.2 | deg | S, extracted |
@@ -141,12 +141,12 @@ over mismatch samples where the run column says so. The runs are
 | VDD to OUT | 1.3 to 3.9 MHz, worse gain | -42.5 | -41.6 | -32.7 | dB | S, extracted |
 | Settling | from power-up and from RX_EN | 2.71 | 3.03 | 6.11 | us | S, extracted |
 | Injected current error | any code, before trim, 20 samples | | 4.7 | 6.3 | % | S, extracted |
-| Comparator offset alone | worst of the threshold mode and each counted ratio position, 20 samples | | 3.5 | 4.8 | mV | S, schematic |
-| Self-test decision margin | least of four threshold steps, 20 samples | 20.9 | 35.3 | | mV | S, extracted |
-| Ratio step margin, 20/23 of the held step | least of 20 samples | 1.13 | 1.91 | | mV | S, extracted |
+| Comparator offset alone | worst of the threshold mode and each counted ratio position, 20 samples | | 3.1 | 4.6 | mV | S, schematic |
+| Self-test decision margin | least of four threshold steps, 20 samples | 23.4 | 35.3 | | mV | S, extracted |
+| Ratio step margin, 20/23 of the held step | least of 20 samples | 1.13 | 2.13 | | mV | S, extracted |
 | Ratio step margin, 22/23 of the held step | least of 20 samples | 0.75 | 2.98 | | mV | S, extracted |
-| VNW move in test mode | DC, either sign | | 0.016 | 0.21 | mV | S, extracted |
-| Injector release after the decision | after STEER falls | 20.8 | 28.2 | 36.9 | ns | S, extracted |
+| VNW move in test mode | DC, either sign | | 0.014 | 0.21 | mV | S, extracted |
+| Injector release after the decision | after STEER falls | 20.8 | 28.3 | 37.0 | ns | S, extracted |
 | Model against transistors | Zt at 2.6 MHz, high gain | | 0.0014 | 0.0015 | dB | S, model |
 
 The power-down current includes the 10 uA of IREF, which the bench keeps
@@ -205,11 +205,13 @@ cycle 0 to the fall in cycle 2, and the comparator holds the low-gain step
 at code 12 of cycle 2. From cycle 3 on the gain is high, and the high-gain
 step at CODE_HIGH = 1 must exceed 20/23 of the held step in step 5 and stay
 below 22/23 of it in step 6. THSEL selects the scale, which the comparator
-sets by parking units of its sampling capacitor. A good part's ratio of the
-two settled transimpedances, per unit of current, thus lies between 20.37
-and 21.20 dB. The settled steps follow the gain ratio at low frequency,
-and the high gain falls 0.48 to 1.01 dB more than the low gain by 2.6 MHz,
-depending on the corner, so the edges are placed to keep the window mapped
+sets by parking units of its sampling capacitor. The part passes when its
+ratio of the two settled transimpedances, per unit of current, lies
+between edges designed at 20.37 and 21.20 dB; as measured, with the
+comparator's ratio-mode offset, they lie at about 20.5 and 21.3 dB. The
+settled steps follow the gain ratio at low frequency, and the high gain
+falls 0.47 to 1.10 dB more than the low gain by 2.6 MHz, depending on the
+corner and crossing, so the edges are placed to keep the window mapped
 to 2.6 MHz inside the specification's 19 to 21 dB at every corner and
 crossing (design notes, 4.7). The capture runs at low gain because the
 current that the hold capacitor draws leaves a tail on OUT through R_H,
@@ -320,11 +322,13 @@ apart from the stretch goals, which the sign-off prints as goals.
 |---|---|---|
 | Supply current, stretch goal | 0.251 mA at tt | at most 0.22 mA |
 | Noise, stretch goal | 1.015 nArms at ff_hot | at most 0.9 nArms |
-| Ratio step against 20/23 of the held step, margin | 1.13 mV at ss_cold, 20 samples; 4.9 mV at tt without mismatch | at least 5 mV |
+| Ratio step against 20/23 of the held step, margin | 1.13 mV at ss_cold, 20 samples; 4.9 mV at ss_cold without mismatch | at least 5 mV |
 | Ratio step against 22/23 of the held step, margin | 0.75 mV at ff_hot, 20 samples | at least 5 mV |
 
 The ratio window is placed so that, mapped to 2.6 MHz, it lies inside the
 specification's gain step at every corner and crossing. The good parts'
-own spread of gain ratio then reaches past its edges, and the self-test
-would reject about 3 to 5% of good parts by a normal fit of the
-margins (Corners and extraction, 4).
+own spread of gain step and the test's own spread (the injector's ratio
+of code 1 to code 12 and the comparator's ratio-mode offset) then reach
+past its edges, and the self-test would reject about 2% of good parts at
+tt and ss_cold and 5% at ff_hot by a normal fit of the margins (Corners
+and extraction, 4).
