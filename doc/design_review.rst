@@ -292,7 +292,7 @@ sign-off run of the README unless another run is named.
        notes, 4.2 and 4.3).
      - comparator_offset, now the ratio sequence with eight counted
        positions of equal steps, project row comparator_offset;
-       comparator offset at most 4.8 mV over 20 samples at each corner (3.5 at tt), bound 8 mV; ratio less threshold mode in the design notes, 4.2
+       comparator offset at most 4.6 mV over 20 samples at each corner (3.1 at tt) in the sign-off run and 4.8 mV over 40 a corner in ``make mismatch``, bound 8 mV; ratio less threshold mode in the design notes, 4.2
    * - 27
      - The ratio steps checked a DC ratio of 10 to 12, which maps to 18.85
        to 20.43 dB at 2.6 MHz at ff_low_hot, so a low-gain leg about 9%
@@ -306,14 +306,14 @@ sign-off run of the README unless another run is named.
        four devices, halving its mismatch (design notes, 4.7).
      - decision_margin (edge_lower_db, edge_upper_db, gain_ratio_lower_db)
        with the ac bench, at the three corners and in ``make crossings``;
-       edges 20.57 and 21.30 dB of gain ratio at tt without mismatch, window at 2.6 MHz 19.85 to 20.58 dB there; per corner and crossing in the design notes, 4.7
+       edges 20.56 and 21.30 dB of gain ratio at tt without mismatch, window at 2.6 MHz 19.84 to 20.58 dB there; per corner and crossing in the design notes, 4.7
    * - 28
      - decision_margin counted compare positions 4 to 7, while the
        sequencer counts 4 to 11.
      - The ratio steps run twelve cycles as the sequencer does, and the
        bisection of each ratio step's flip uses all eight counted cycles.
      - decision_margin, project rows ratio_lower_margin and
-       ratio_upper_margin; least of 20 samples 1.91 and 2.98 mV at tt (bound 5 mV), both rows open in signoff/pending
+       ratio_upper_margin; least of 20 samples 2.13 and 2.98 mV at tt (bound 5 mV), both rows open in signoff/pending with their analysis and three attempts
    * - 29
      - The bounds did not follow from the figures. The comparator_offset
        bound assumed 3 mV sigma, the ratio_lower_margin bound held 5.6 mV
@@ -335,6 +335,23 @@ sign-off run of the README unless another run is named.
      - ``make coverage``: five defects caught at all three corners, the two
        good parts passed at all three, the dead damper an escape, as
        expected (Corners and extraction, 5)
+   * - 31
+     - At the crossing ff_low_hot the low-gain step at code 12 reached
+       200 mV, 4.8 mV under VTH_B (205 mV below VTREF), so good parts
+       there could fail step 4.
+     - VTH_B lies 220 mV below VTREF, 20 mV over that step (design notes,
+       4.4).
+     - ``make crossings``, decision_margin 19.8 mV at ff_low_hot, 10.0 mV
+       least over the crossings (bound 5 mV)
+   * - 32
+     - In ``make mismatch`` the comparator_offset bench read -12.1 mV at
+       ff_hot, sample 24, where a 0.25 ns step reads -3.5 mV: the
+       simulator's default charge tolerance is coarse against the charge
+       on the floating latch side.
+     - The bench runs with a charge tolerance of 1e-15 C (design notes,
+       4.3).
+     - ``make mismatch``, comparator_offset, 120 samples measured, worst
+       4.8 mV (bound 8 mV)
 
 4. Checked and left as planned
 ==============================
