@@ -251,7 +251,9 @@ digit at ss_cold (decision_margin, comparator_offset) and at tt
 self-test benches and 20% less for the strobe bench. The decision_margin
 bench's threshold searches now take 18 strobes in place of 24 at the same
 resolution, and the comparator_offset bench's tighter charge tolerance
-costs 10% (section 4.3).
+costs 10% (section 4.3). A clean-clone CI of this revision then took
+27 min 20 s alone on 8 cores, 23 min 32 s of it the channel's sign-off
+rows.
 
 4. Self-test
 ============
