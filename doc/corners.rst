@@ -511,7 +511,7 @@ a good part reports 1021.
 The binding rows of the ac, noise and thd benches are given below for each
 defect. They come from ``signoff sim signoff/cmut_rx.toml`` with the benches
 ac, noise and thd at the three corners and ``--samples 0``, on a patched
-copy of this revision for each defect, with the core and the bank extracted
+copy of the previous revision for each defect, with the core and the bank extracted
 (capacitance) and the other blocks on the schematic. Each cell gives tt,
 ss_cold and ff_hot in turn. An unpatched copy run the same way gives the
 sign-off figures of the README (section 3).
@@ -587,13 +587,14 @@ degrees at ff_hot with four core fingers open.
 
 The table below gives the rows each defect moves out of its limit, what
 the self-test must report, and the report of ``make coverage`` on this
-revision. The run shared the machine with the mismatch and crossings runs.
-Its first attempt timed out there, and the run that gave the table had each
-defect's self-test at one corner at a time. It took 35 minutes
-that way and ends SIGNOFF FAIL, because the dead damper is a fault that the
-self-test misses, as expected below. The clean copy passes at all three
-corners (1021). The status word is
-given in decimal in parentheses.
+revision (23:37 to 00:01, alone on the machine). The faults' run ends
+SIGNOFF FAIL, because the dead damper is a fault that the self-test
+misses, as expected below, and make ends without error. The clean copy
+passes at all three corners (1021). The status word is given in decimal
+in parentheses. The binding rows of the table above were run on the
+previous revision, not again on this one; this revision changes no
+circuit of the channel, only the self-test's VTH_B and the options of the
+self-test benches.
 
 .. list-table::
    :header-rows: 1
@@ -619,7 +620,7 @@ given in decimal in parentheses.
    * - Low-gain leg at 3 units
      - gain step at all three
      - fail
-     - caught (461)
+     - caught (493)
      - caught (461)
      - caught (493)
    * - One of five low-gain units open
@@ -657,6 +658,10 @@ With seven or nine R_H units shorted, the high-gain step against VTH_A and
 the ratio step at 20/23 fail, steps 1 and 5 of the status word 237. One open
 unit of the low-gain leg lowers the gain ratio by about 0.17 dB, which
 leaves it inside the ratio steps' edges, so the part is good and passes.
+With the low-gain leg at three units, step 5 fails at every corner (493);
+at ss_cold the low-gain step also passes over VTH_B, so step 4 fails too
+(461). On the previous revision, with VTH_B 205 mV below VTREF, step 4 also
+failed at tt.
 
 The dead damper is expected to be an escape. It softens the rail in the
 signal band without moving the settled step that the self-test compares,
