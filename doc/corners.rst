@@ -188,10 +188,11 @@ mismatch.
 
 The run on this revision (``make crossings``, 23:29 to 23:37, alone on
 the machine) gave the figures below. The comparator offset and
-decision_margin benches run without mismatch. The run ended SIGNOFF FAIL
+decision_margin benches run without mismatch. That run ended SIGNOFF FAIL
 only because signoff/pending still held the row of the threshold steps'
-margin at ff_low_hot, which this revision meets; that row is removed, and
-the one open row, the ratio step at 20/23, is listed there.
+margin at ff_low_hot, which this revision meets. With that row removed, a
+second run (00:02 to 00:10) gave the same figures and ends SIGNOFF OPEN,
+the one open row, the ratio step at 20/23, being listed there.
 
 .. list-table::
    :header-rows: 1
