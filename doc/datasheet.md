@@ -229,12 +229,9 @@ falls 32.3 us (84 cycles) after it. A good part reports 1111111101.
 ## 8. Typical characteristics
 
 The figures of this section and of section 9 are drawn by doc/plots.py from
-the runs of `make datasheet` on the previous revision, which was not run
-again on this one. The receive-path curves and the drawn blocks are the
-same on both (the sign-off run gives the same transimpedance, noise and
-THD to the digits shown), but the self-test waveform shows the earlier
-ratio steps (codes 10 and 12, THSEL low) and the sequencer's layout the
-earlier sequencer, whose ratio steps drove THSEL low.
+the runs of `make datasheet` on this revision (00:10 to 00:18, in a clone
+of its own). The THD sweep goes past the specified input: at ff_hot its
+30 uA peak point (60 uApp, twice the specified 30 uApp) reads -39.1 dB.
 
 The transimpedance at both gains, from the extracted channel's ac runs and
 from a tone sweep of the fitted model at each corner (`make datasheet`,
