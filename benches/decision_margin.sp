@@ -16,12 +16,12 @@
 .param code_high=1
 
 * The ratio steps run as the sequencer runs them, twelve cycles each from
-* strobe 19: CAPTURE from the fall of the first cycle to the fall of the
+* strobe 23: CAPTURE from the fall of the first cycle to the fall of the
 * third, then high gain from the fourth. The control section's plan must
 * agree, and it checks RATIO at each strobe.
-.param ratio_rise={18.5 * period + 5n}
-.param first_on={19 * period + 5n} first_off={21 * period + 5n}
-.param second_on={31 * period + 5n} second_off={33 * period + 5n}
+.param ratio_rise={22.5 * period + 5n}
+.param first_on={23 * period + 5n} first_off={25 * period + 5n}
+.param second_on={35 * period + 5n} second_off={37 * period + 5n}
 
 * supply, reference, element, next stage and thresholds
 V_supply    SUPPLY 0     {vdd}
@@ -88,22 +88,22 @@ save v(supply) v(steer) v(decision) v(vtref) v(xdut.out_core) v(xdut.xcomparator
 * Each gain takes the VTH_A and VTH_B steps once at the bench levels. A
 * bisection of VTH_A around the measured step then finds the level where
 * the decision flips, and a shorter one of VTH_B around that flip finds it
-* through the other multiplexer path. Strobes 19 to 30 are the ratio step
-* that holds the low-gain step at the lower code and 31 to 42 the one at
+* through the other multiplexer path. Strobes 23 to 34 are the ratio step
+* that holds the low-gain step at the lower code and 35 to 46 the one at
 * the upper code, each as the sequencer runs it: three cycles at low gain
 * ending in the capture, then nine at high gain with CODE_HIGH, of which
 * positions 4 to 11 count. In those eight the element's current bisects
 * the compared step to the ratio step's own flip. The VTH_A search spans
-* 12 mV either side of the step and the VTH_B search 6 mV either side of
-* VTH_A's flip: over the 180 samples of the mismatch run the offsets lay
-* within 5.3 mV and the paths within 3.8 mV of each other, and a flip
-* outside its window gives no figure.
+* 24 mV either side of the step and the VTH_B search 12 mV either side of
+* VTH_A's flip, so a flip within 22.5 and 10.5 mV is measured, and one
+* beyond gives no figure. Over the 180 samples of make mismatch the
+* offsets lay within 6.8 mV and the paths within 3.8 mV of each other.
 let period = 384.615e-9
 let rounds = 1
-let searches_a = 4
-let searches_b = 3
-let window_a = 12e-3
-let window_b = 6e-3
+let searches_a = 5
+let searches_b = 4
+let window_a = 24e-3
+let window_b = 12e-3
 let resolution_mv = 1e3 * window_a / 2^searches_a
 let per_gain = 2 * rounds + searches_a + searches_b
 let last_a = 2 * rounds + searches_a - 1

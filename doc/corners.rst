@@ -362,7 +362,12 @@ mapped to 2.6 MHz at each crossing, is given in the design notes, 4.7.
 with the core and bank extracted. Each sample's seed is its number, so
 sample 35 is the same draw at every corner, and samples 1 to 20 repeat the
 sign-off run's. The decision_margin and comparator_offset runs were made on
-this revision, in a clone of its own, alone on the machine (22:43 to 23:29).
+this revision's circuits, in a clone of its own, alone on the machine
+(22:43 to 23:29). The decision_margin bench then searched the thresholds
+within 10.5 mV of offset and 4.5 mV of path, where every sample was
+measured; its searches were widened afterwards to 22.5 and 10.5 mV
+(design notes, 4.3), which moves the threshold figures only on the
+search's 0.75 mV grid, and those runs were not made again.
 The self-test, ac and supply runs were made on the commit before this
 revision's last change to those two benches, which leaves their own
 benches and every circuit as they are (21:01 to 21:58); they were not run

@@ -249,11 +249,9 @@ benches and in the strobe bench, gave the same figures to the last printed
 digit at ss_cold (decision_margin, comparator_offset) and at tt
 (self-test, strobe), in 28% less time for the decision_margin and
 self-test benches and 20% less for the strobe bench. The decision_margin
-bench's threshold searches now take 18 strobes in place of 24 at the same
+bench's threshold searches now take 22 strobes in place of 24 at the same
 resolution, and the comparator_offset bench's tighter charge tolerance
-costs 10% (section 4.3). A clean-clone CI of this revision then took
-27 min 20 s alone on 8 cores, 23 min 32 s of it the channel's sign-off
-rows.
+costs 10% (section 4.3).
 
 4. Self-test
 ============
@@ -479,13 +477,19 @@ comparator alone, unless another bench is named.
   The bench now runs with 1e-15 C. The decision_margin bench with 1e-16 C
   gave the same margins as a 0.5 ns step at ss_cold but took 1.8 times as
   long, and keeps the default.
-- To shorten CI, the decision_margin bench's threshold searches start from
-  a narrower bracket (12 mV either side of the step for VTH_A, 6 mV either
-  side of VTH_A's flip for VTH_B) with the same 0.75 mV resolution, so the
-  ratio steps begin at strobe 19 in place of 25. The ratio step at 20/23
-  then reads 5.15 mV at tt without mismatch in place of 4.94 mV, and the
-  one at 22/23 8.13 mV as before, so that step's figure carries about
-  0.2 mV of the channel's slow settling after the bench's start.
+- To shorten CI, the decision_margin bench's threshold searches were
+  started from a narrower bracket (12 mV either side of the step for
+  VTH_A, 6 mV either side of VTH_A's flip for VTH_B) with the same 0.75 mV
+  resolution, so the ratio steps began at strobe 19 in place of 25. The
+  ratio step at 20/23 then read 5.15 mV at tt without mismatch in place of
+  4.94 mV, so that step's figure carries about 0.2 mV of the channel's slow
+  settling after the bench's start. The last halving of a bisection never
+  reaches the bracket's own edge, so those brackets measured flips only
+  within 10.5 and 4.5 mV, while the mismatch samples reached 6.8 mV of
+  offset and 3.8 mV of path. The searches now span 24 and 12 mV with one
+  halving fewer than before for VTH_A (22 strobes in place of 24, flips
+  measured within 22.5 and 10.5 mV), the ratio steps begin at strobe 23,
+  and the step at 20/23 reads 4.94 mV at tt again.
 - Zeroing switches three times wider moved the threshold mode's mean to
   -1.5 mV at ss_cold and did not narrow the ratio mode's spread. They were
   dropped.
@@ -657,9 +661,9 @@ crossings`` at the crossings, all on this revision.
      - 20.14
      - 20.86
      - 0.72
-     - 20.56 to 21.30
-     - 19.84 to 20.58
-     - 0.84 and 0.42
+     - 20.57 to 21.30
+     - 19.85 to 20.58
+     - 0.85 and 0.42
    * - ss_cold
      - 20.01
      - 20.77

@@ -306,7 +306,7 @@ sign-off run of the README unless another run is named.
        four devices, halving its mismatch (design notes, 4.7).
      - decision_margin (edge_lower_db, edge_upper_db, gain_ratio_lower_db)
        with the ac bench, at the three corners and in ``make crossings``;
-       edges 20.56 and 21.30 dB of gain ratio at tt without mismatch, window at 2.6 MHz 19.84 to 20.58 dB there; per corner and crossing in the design notes, 4.7
+       edges 20.57 and 21.30 dB of gain ratio at tt without mismatch, window at 2.6 MHz 19.85 to 20.58 dB there; per corner and crossing in the design notes, 4.7
    * - 28
      - decision_margin counted compare positions 4 to 7, while the
        sequencer counts 4 to 11.

@@ -34,15 +34,15 @@ ROW_FIGURES = ["margin_mv", "ratio_lower_margin_mv", "ratio_upper_margin_mv", "e
 
 
 def run_deck(tmp_path, level_a_mv, level_b_mv, offset_a_mv, offset_b_mv, lower_flip_mv, upper_flip_mv,
-             ratio_rise=18.5):
+             ratio_rise=22.5):
     """Runs the bench's control section on a part that flips at known steps.
 
     Each threshold path flips its offset below the step, and each ratio step
     where the compared step reaches the given flip."""
     lower_scale = lower_flip_mv / HELD_MV
     upper_scale = upper_flip_mv / HELD_MV
-    first_on, first_off = 19 * PERIOD + 5e-9, 21 * PERIOD + 5e-9
-    second_on, second_off = 31 * PERIOD + 5e-9, 33 * PERIOD + 5e-9
+    first_on, first_off = 23 * PERIOD + 5e-9, 25 * PERIOD + 5e-9
+    second_on, second_off = 35 * PERIOD + 5e-9, 37 * PERIOD + 5e-9
     capture = " ".join(f"{time:.6e} {low} {time + 1e-9:.6e} {high}" for time, low, high in [
         (first_on, 0, 1.8), (first_off, 1.8, 0), (second_on, 0, 1.8), (second_off, 1.8, 0)])
     deck = "\n".join([
@@ -160,7 +160,30 @@ def test_no_margin_when_a_flip_leaves_its_window(tmp_path, offset_b_mv, upper_fl
         assert name not in figures
 
 
-@pytest.mark.parametrize("ratio_rise", [19.5, 17.5], ids=["late", "early"])
+# The VTH_A search measures a flip within 22.5 mV of the step and the VTH_B
+# search one within 10.5 mV of VTH_A's flip: offsets just inside are
+# measured with either sign, and just outside give no figure.
+@pytest.mark.parametrize("offset_a_mv, offset_b_mv", [(21.0, 12.0), (-21.0, -12.0)],
+                         ids=["positive", "negative"])
+def test_offsets_near_the_window_edges_are_measured(tmp_path, offset_a_mv, offset_b_mv):
+    figures, lines = run_deck(tmp_path, 120, 190, offset_a_mv, offset_b_mv, 144, 159)
+    assert FAILURE not in lines
+    assert figures["offset_high_mv"] == pytest.approx(offset_a_mv, abs=RESOLUTION_MV)
+    assert figures["offset_low_mv"] == pytest.approx(offset_a_mv, abs=RESOLUTION_MV)
+    assert figures["path_high_mv"] == pytest.approx(offset_a_mv - offset_b_mv, abs=RESOLUTION_MV)
+    assert figures["path_low_mv"] == pytest.approx(offset_a_mv - offset_b_mv, abs=RESOLUTION_MV)
+
+
+@pytest.mark.parametrize("offset_a_mv, offset_b_mv", [(23.5, 23.5), (1.7, 13.7), (1.7, -10.3)],
+                         ids=["threshold_a", "path_above", "path_below"])
+def test_offsets_just_outside_the_windows_give_no_margin(tmp_path, offset_a_mv, offset_b_mv):
+    figures, lines = run_deck(tmp_path, 120, 190, offset_a_mv, offset_b_mv, 144, 159)
+    assert FAILURE in lines
+    for name in ROW_FIGURES:
+        assert name not in figures
+
+
+@pytest.mark.parametrize("ratio_rise", [23.5, 21.5], ids=["late", "early"])
 def test_no_margin_when_ratio_leaves_the_plan(tmp_path, ratio_rise):
     figures, lines = run_deck(tmp_path, 120, 190, 1.7, 2.5, 144, 159, ratio_rise=ratio_rise)
     assert "margin_high_a_mv" in figures
