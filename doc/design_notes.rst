@@ -251,7 +251,9 @@ digit at ss_cold (decision_margin, comparator_offset) and at tt
 self-test benches and 20% less for the strobe bench. The decision_margin
 bench's threshold searches now take 22 strobes in place of 24 at the same
 resolution, and the comparator_offset bench's tighter charge tolerance
-costs 10% (section 4.3).
+costs 10% (section 4.3). A clean-clone CI of the final revision took
+29 min 50 s alone on 8 cores, 25 min 44 s of it the channel's sign-off
+rows, so it stays only just inside its 30 minutes.
 
 4. Self-test
 ============

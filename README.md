@@ -103,7 +103,7 @@ are the worst of 20 mismatch samples at each corner.
 | Comparator offset alone, threshold mode and each counted ratio position (mV, project row) | at most 8 | 3.1 | 4.6 | 4.2 |
 | Least decision margin, four threshold steps (mV, project row) | at least 5 | 35.3 | 35.9 | 23.4 |
 | Ratio step against 20/23 of the held step, margin (mV, project row) | at least 5 | 2.13 | 1.13 | 3.11 |
-| Ratio step against 22/23 of the held step, margin (mV, project row) | at least 5 | 2.98 | 2.97 | 0.75 |
+| Ratio step against 22/23 of the held step, margin (mV, project row) | at least 5 | 2.98 | 2.96 | 0.75 |
 | Model against transistors, Zt at 2.6 MHz (dB) | at most 0.5 | 0.0014 | 0.0013 | 0.0015 |
 | Model's own gain step at 2.6 MHz (dB, project row) | 19 to 21 | 20.14 | 20.01 | 20.22 |
 | Failed checks of the sequencer bench around the model | 0 | 0 | | |
