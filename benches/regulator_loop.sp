@@ -25,18 +25,16 @@ R_injected  INJECTED IN_CORE       0.1
 * ------------------------------------------------------------------
 
 * The probe sits between the rail at the core and the two sense inputs.
-* Each loop is opened in turn by moving its sense input off the probe: the
-* OTA's input onto a 1 GOhm, 1 F hold of the rail, which keeps its DC
-* level, and the damper's AC-coupled input onto ground.
+* Both loops run in every break, as in the product. A loop is probed by
+* moving its own sense input onto the probe while the other sense input
+* stays on the rail, and the composite moves both.
 V_probe     PROBE_LOAD VREG_DRIVER dc 0 ac 1
 I_probe     0 PROBE_LOAD           dc 0 ac 0
 R_rail      VREG_CORE VREG_DRIVER  0.1
 R_main      PROBE_LOAD SENSE       0.1
-R_main_hold VREG_CORE SENSE_HOLD   1g
-C_main_hold SENSE_HOLD 0           1
-R_main_open SENSE_HOLD SENSE       1e12
+R_main_rail VREG_CORE SENSE        1e12
 R_damp      PROBE_LOAD DAMP_SENSE  0.1
-R_damp_open DAMP_SENSE 0           1e12
+R_damp_rail VREG_CORE DAMP_SENSE   1e12
 
 * test current into the rail at the core, for its impedance with the loops closed
 I_rail      0 VREG_CORE            dc 0 ac 0
@@ -51,7 +49,7 @@ let pass_margin = @m.xregulator.xpass1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xr
 echo "ota_vds_margin_v = $&ota_margin"
 echo "pass_vds_margin_v = $&pass_margin"
 
-* both loops closed
+* composite, both sense inputs on the probe
 ac dec 20 100 1g
 let driver = v(vreg_driver)
 let load = v(probe_load)
@@ -62,17 +60,27 @@ ac dec 20 100 1g
 let probe_current = i(v_probe)
 wrdata composite_current.txt probe_current
 
-* rail impedance
+* rail impedance, in the band and below it
 alter @I_probe[acmag] = 0
 alter @I_rail[acmag] = 1
+* A test source that never reached the rail leaves it at zero, so the
+* figures are read only off a rail that moved.
 ac dec 50 1meg 5meg
 let rail = mag(v(vreg_core))
-meas ac rail_impedance_ohm max rail from=1.3meg to=3.9meg
+if vecmin(rail) > 0
+  meas ac rail_impedance_ohm max rail from=1.3meg to=3.9meg
+end
+ac dec 50 1k 1meg
+let rail = mag(v(vreg_core))
+if vecmin(rail) > 0
+  meas ac rail_peak_ohm max rail from=1k to=1meg
+  meas ac rail_peak_hz max_at rail from=1k to=1meg
+end
 alter @I_rail[acmag] = 0
 
-* main loop, damper opened
+* OTA loop, the damper's sense on the rail
 alter R_damp = 1e12
-alter R_damp_open = 0.1
+alter R_damp_rail = 0.1
 alter @V_probe[acmag] = 1
 ac dec 20 100 1g
 let driver = v(vreg_driver)
@@ -84,11 +92,11 @@ ac dec 20 100 1g
 let probe_current = i(v_probe)
 wrdata ota_current.txt probe_current
 
-* damper loop, main loop opened
+* damper loop, the OTA's sense on the rail
 alter R_damp = 0.1
-alter R_damp_open = 1e12
+alter R_damp_rail = 1e12
 alter R_main = 1e12
-alter R_main_open = 0.1
+alter R_main_rail = 0.1
 alter @I_probe[acmag] = 0
 alter @V_probe[acmag] = 1
 ac dec 20 100 1g
