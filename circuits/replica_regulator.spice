@@ -109,13 +109,18 @@ XDIS   VREG   RX_N     VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.
 * Rail damper
 * ------------------------------------------------------------------
 
-* The main loop crosses over near 50 kHz, so in the signal band only the
+* The main loop crosses over near 60 kHz, so in the signal band only the
 * damper holds VREG. It senses the rail at the core through C1 (DSENSE),
 * amplifies in XDA against a current-source load and drives the shunt pfet
 * XSH through C2, which holds the rail near 60 Ohm from 1.3 to 3.9 MHz, so
 * the core pfets add their gm. The load's gate follows DAMP_D only below
-* about 20 kHz and is held to VREG above. All three gates are biased through
+* about 54 kHz and is held to VREG above. All three gates are biased through
 * long resistors that the start-up window shorts.
+
+* Where the main loop hands the rail over, the damper's coupling corners
+* must add little phase lead, or the two loops cancel and the rail rings.
+* C1 and C2 therefore sit near 11 kHz, and the load turns into a current
+* source only near the main loop's crossover.
 XC1    DSENSE  DAMP_IN  sky130_fd_pr__cap_mim_m3_1 W=63 L=63                                      $ 8 pF, corner near 11 kHz
 XRB1   DAMP_IN DI1     VSS  sky130_fd_pr__res_high_po W=0.35 L=200   $ 186 kOhm a unit, 1.9 MOhm in all
 XRB2   DI1     DI2     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
@@ -144,11 +149,11 @@ XRL7   LG6     LG7     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
 XRL8   LG7     LG8     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
 XRL9   LG8     LG9     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
 XRL10  LG9     LOAD_G  VSS  sky130_fd_pr__res_high_po W=0.35 L=200
-XCL    LOAD_G  VREG    sky130_fd_pr__cap_mim_m3_1 W=45 L=45                                       $ 4 pF to VREG, 21 kHz with the string
+XCL    LOAD_G  VREG    sky130_fd_pr__cap_mim_m3_1 W=28 L=28                                       $ 1.6 pF to VREG, 54 kHz with the string
 XLBN   DAMP_D  BYPASS   LOAD_G VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLBP   DAMP_D  BYPASS_N LOAD_G VREG sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-XC2    DAMP_D  SHUNT_G  sky130_fd_pr__cap_mim_m3_1 W=25 L=25                                      $ 1.3 pF, four times the shunt gate
+XC2    DAMP_D  SHUNT_G  sky130_fd_pr__cap_mim_m3_1 W=63 L=63                                      $ 8 pF, corner near 11 kHz with the gate string
 XRG1   SHUNT_G SI1     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
 XRG2   SI1     SI2     VSS  sky130_fd_pr__res_high_po W=0.35 L=200
 XRG3   SI2     SI3     VSS  sky130_fd_pr__res_high_po W=0.35 L=200

@@ -186,13 +186,11 @@ mismatch.
      - 85
      - high
 
-The run on this revision (``make crossings``, 23:29 to 23:37, alone on
+The run on this revision (``make crossings``, 07:59 to 08:14, alone on
 the machine) gave the figures below. The comparator offset and
-decision_margin benches run without mismatch. That run ended SIGNOFF FAIL
-only because signoff/pending still held the row of the threshold steps'
-margin at ff_low_hot, which this revision meets. With that row removed, a
-second run (00:02 to 00:10) gave the same figures and ends SIGNOFF OPEN,
-the one open row, the ratio step at 20/23, being listed there.
+decision_margin benches run without mismatch. The run ends SIGNOFF OPEN,
+the one open row, the ratio step at 20/23, being listed in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -220,11 +218,11 @@ the one open row, the ratio step at 20/23, being listed there.
      - 1.65
    * - Input noise (nArms)
      - at most 1.2
-     - 0.805
-     - 0.972
-     - 1.014
-     - 0.751
-     - 0.984
+     - 0.811
+     - 0.978
+     - 1.020
+     - 0.755
+     - 0.991
    * - Gain step (dB)
      - 19 to 21
      - 20.35
@@ -234,9 +232,9 @@ the one open row, the ratio step at 20/23, being listed there.
      - 19.88
    * - THD, low gain (dB)
      - at most -40
-     - -72.9
+     - -73.0
      - -49.7
-     - -58.8
+     - -58.7
      - -61.1
      - -59.1
    * - Injector error, no mismatch (%)
@@ -248,39 +246,39 @@ the one open row, the ratio step at 20/23, being listed there.
      - 0.76
    * - VDD to OUT (dB)
      - at most -30
-     - -35.4
-     - -40.7
-     - -42.6
-     - -42.3
-     - -39.0
+     - -36.8
+     - -41.1
+     - -43.3
+     - -42.5
+     - -39.7
    * - VREG impedance (Ohm)
      - at most 130
-     - 55
-     - 73
-     - 73
-     - 47
-     - 76
+     - 63
+     - 68
+     - 74
+     - 44
+     - 70
    * - TIA phase margin (deg)
      - at least 45
-     - 65.4
-     - 68.8
+     - 65.3
+     - 68.7
      - 67.7
      - 68.0
-     - 66.8
+     - 66.7
    * - Regulator phase margin (deg)
      - at least 45
-     - 51.6
-     - 51.6
-     - 51.2
-     - 48.0
-     - 54.0
+     - 50.8
+     - 50.8
+     - 50.2
+     - 47.4
+     - 53.2
    * - Settling (us)
      - at most 20
-     - 5.15
-     - 3.31
-     - 2.90
-     - 2.89
-     - 3.65
+     - 5.53
+     - 2.91
+     - 2.58
+     - 2.95
+     - 3.59
    * - Strobe order (ns)
      - at least 10
      - 23.8
@@ -318,9 +316,9 @@ the one open row, the ratio step at 20/23, being listed there.
      - 5.34
    * - Margin, ratio step at 22/23 (mV)
      - at least 5
-     - 6.44
-     - 12.99
-     - 6.01
+     - 6.45
+     - 12.98
+     - 6.21
      - 10.59
      - 8.44
    * - Self-test pass
@@ -347,8 +345,8 @@ the one open row, the ratio step at 20/23, being listed there.
 
 THD at ff_low_hot, the crossing that missed on the first channel, is
 -49.7 dB. At ff_low_hot the transimpedance is the highest of all corners
-and crossings, and the low-gain step at code 12 reaches 200 mV. On the
-previous revision VTH_B lay 205 mV below VTREF and that step's margin was
+and crossings, and the low-gain step at code 12 reaches 200 mV. With VTH_B
+205 mV below VTREF, as on an earlier revision, that step's margin was
 4.8 mV; VTH_B now lies 220 mV below VTREF (design notes, 4.4) and the
 margin is 19.8 mV. The ratio step against 20/23 of the held step leaves
 3.3, 3.1 and 4.7 mV at ss_low_cold, ff_low_hot and ff_high_cold, under its
@@ -361,17 +359,8 @@ mapped to 2.6 MHz at each crossing, is given in the design notes, 4.7.
 ``make mismatch`` runs the benches below with fixed-seed mismatch samples,
 with the core and bank extracted. Each sample's seed is its number, so
 sample 35 is the same draw at every corner, and samples 1 to 20 repeat the
-sign-off run's. The decision_margin and comparator_offset runs were made on
-this revision's circuits, in a clone of its own, alone on the machine
-(22:43 to 23:29). The decision_margin bench then searched the thresholds
-within 10.5 mV of offset and 4.5 mV of path, where every sample was
-measured; its searches were widened afterwards to 22.5 and 10.5 mV
-(design notes, 4.3), which moves the threshold figures only on the
-search's 0.75 mV grid, and those runs were not made again.
-The self-test, ac and supply runs were made on the commit before this
-revision's last change to those two benches, which leaves their own
-benches and every circuit as they are (21:01 to 21:58); they were not run
-again. The decision_margin runs miss the ratio rows' bounds in some
+sign-off run's. Every run was made on this revision, alone on the
+machine (08:21 to 09:38). The decision_margin runs miss the ratio rows' bounds in some
 samples, so make ends with an error.
 
 .. list-table::
@@ -442,42 +431,42 @@ estimates from the mean and sigma and not counts.
      - ff_hot (100 samples)
 
    * - High-gain step, code 1 (mV)
-     - 147.76 to 156.96
+     - 147.76 to 156.95
      - 156.65 to 167.27
-     - 135.17 to 143.84
+     - 135.16 to 143.82
    * - Low-gain step, code 12 (mV)
-     - 160.90 to 170.99
-     - 172.64 to 183.94
-     - 146.64 to 156.64
+     - 160.87 to 170.96
+     - 172.61 to 183.91
+     - 146.60 to 156.60
    * - Gain ratio per unit of current (dB)
-     - 20.50 to 21.13 (sigma 0.144)
+     - 20.50 to 21.12 (sigma 0.144)
      - 20.39 to 21.04 (sigma 0.150)
      - 20.53 to 21.20 (sigma 0.139)
    * - Lower edge, 20/23 (dB)
      - 20.34 to 20.70 (sigma 0.083)
-     - 20.27 to 20.64 (sigma 0.083)
-     - 20.23 to 20.83 (sigma 0.120)
+     - 20.27 to 20.64 (sigma 0.084)
+     - 20.22 to 20.83 (sigma 0.120)
    * - Upper edge, 22/23 (dB)
-     - 21.11 to 21.44 (sigma 0.074)
-     - 20.98 to 21.32 (sigma 0.078)
-     - 20.99 to 21.55 (sigma 0.109)
+     - 21.11 to 21.44 (sigma 0.075)
+     - 20.98 to 21.32 (sigma 0.079)
+     - 20.99 to 21.55 (sigma 0.110)
    * - Least margin of the four threshold steps (mV)
-     - 35.30 least, 39.48 mean, 2.35 sigma
-     - 35.95 least, 41.78 mean, 3.41 sigma
-     - 20.92 least, 26.82 mean, 2.08 sigma
+     - 35.29 least, 39.47 mean, 2.35 sigma
+     - 35.93 least, 41.80 mean, 3.43 sigma
+     - 20.90 least, 26.79 mean, 2.08 sigma
    * - Margin, ratio step at 20/23 (mV)
-     - 1.47 least, 6.23 mean, 2.47 sigma
-     - 0.66 least, 6.86 mean, 2.66 sigma
-     - -0.82 least, 6.77 mean, 2.72 sigma
+     - 1.47 least, 6.22 mean, 2.46 sigma
+     - 0.66 least, 6.84 mean, 2.66 sigma
+     - -0.82 least, 6.77 mean, 2.73 sigma
    * - Margin, ratio step at 22/23 (mV)
-     - 2.98 least, 6.91 mean, 2.51 sigma
-     - 1.36 least, 6.35 mean, 2.64 sigma
-     - -1.20 least, 5.43 mean, 2.79 sigma
+     - 2.98 least, 6.86 mean, 2.50 sigma
+     - 1.36 least, 6.30 mean, 2.66 sigma
+     - -1.20 least, 5.41 mean, 2.80 sigma
 
 Taking each margin over the samples as normal and adding the decision
 noise gives the share of good parts that fail a step: 1.2% and 0.7% at tt
-for the steps at 20/23 and 22/23, 0.9% and 1.4% at ss_cold, and 1.1% and
-3.7% at ff_hot, about 2%, 2% and 5% in all, and none worth naming for the
+for the steps at 20/23 and 22/23, 1.0% and 1.5% at ss_cold, and 1.2% and
+3.8% at ff_hot, about 2%, 2.5% and 5% in all, and none worth naming for the
 threshold steps. These are estimates from the mean and sigma, not counts.
 Three of the 100 samples at ff_hot fail a ratio step outright: sample 56,
 a part whose gain ratio of 20.61 dB maps to about 19.9 dB at 2.6 MHz, at
@@ -517,7 +506,7 @@ a good part reports 1021.
 The binding rows of the ac, noise and thd benches are given below for each
 defect. They come from ``signoff sim signoff/cmut_rx.toml`` with the benches
 ac, noise and thd at the three corners and ``--samples 0``, on a patched
-copy of the previous revision for each defect, with the core and the bank extracted
+copy of this revision for each defect, with the core and the bank extracted
 (capacitance) and the other blocks on the schematic. Each cell gives tt,
 ss_cold and ff_hot in turn. An unpatched copy run the same way gives the
 sign-off figures of the README (section 3).
@@ -535,72 +524,70 @@ sign-off figures of the README (section 3).
      - 100.08, 100.71, 99.27
      - 0.64, 0.71, 0.59
      - 17.58, 17.49, 17.63
-     - 0.94, 0.82, 1.10
+     - 0.95, 0.83, 1.10
      - -66.4, -70.6, -62.8
    * - Nine of 22 R_H units shorted
-     - 98.92, 99.57, 98.11
-     - 0.47, 0.53, 0.44
+     - 98.92, 99.57, 98.10
+     - 0.48, 0.53, 0.44
      - 16.60, 16.52, 16.64
-     - 0.98, 0.85, 1.14
+     - 0.98, 0.86, 1.14
      - -67.1, -71.3, -63.4
    * - Low-gain leg at 3 units
      - 103.02, 103.62, 102.25
-     - 1.28, 1.41, 1.19
+     - 1.28, 1.41, 1.20
      - 17.74, 17.62, 17.81
-     - 0.87, 0.76, 1.01
+     - 0.88, 0.77, 1.02
      - -56.0, -59.4, -52.5
    * - One of five low-gain units open
      - 103.00, 103.60, 102.23
-     - 1.31, 1.44, 1.22
+     - 1.32, 1.45, 1.22
      - 19.96, 19.83, 20.04
-     - 0.87, 0.76, 1.02
+     - 0.88, 0.77, 1.02
      - -64.3, -68.4, -60.8
    * - Low-gain gate never closing
      - 103.00, 103.60, 102.23
-     - 1.31, 1.44, 1.22
+     - 1.32, 1.45, 1.22
      - 0.00, 0.00, 0.00
-     - 0.87, 0.76, 1.02
+     - 0.88, 0.77, 1.02
      - -8.5, -8.4, -8.8
    * - Injector bit 0 dead
      - 103.00, 103.60, 102.23
-     - 1.31, 1.44, 1.22
+     - 1.32, 1.45, 1.22
      - 20.14, 20.01, 20.22
-     - 0.87, 0.76, 1.02
-     - -65.0, -69.2, -61.5
+     - 0.88, 0.77, 1.02
+     - -65.0, -69.1, -61.5
    * - Four of 16 core fingers open
      - 103.14, 103.75, 102.34
      - 1.09, 1.19, 1.03
      - 20.31, 20.20, 20.38
-     - 0.90, 0.78, 1.05
-     - -66.3, -69.1, -61.7
+     - 0.91, 0.79, 1.05
+     - -66.3, -69.2, -61.7
    * - Rail damper's shunt dead
-     - 103.08, 103.71, 102.27
-     - 1.22, 1.30, 1.17
+     - 103.08, 103.71, 102.28
+     - 1.21, 1.29, 1.17
      - 20.29, 20.18, 20.36
      - 0.79, 0.69, 0.90
-     - -64.5, -67.3, -59.9
+     - -64.3, -67.0, -59.9
 
 Two defects move rows that these benches do not hold. With bit 0 of the
 injector dead, the injector bench reports an error of 99.996 to 99.999%
 over its row's 20 mismatch samples at each corner, which ``--samples 0``
 would leave out. With the damper's shunt dead, the damper loop's gain never
 crosses one, so the regulator_loop bench gives no phase margin and no rail
-impedance at any corner, and VDD reaches OUT at -21.8, -10.4 and -23.9 dB
+impedance at any corner, and VDD reaches OUT at -21.6, -10.3 and -23.8 dB
 in the supply_rejection bench. Runs of the supply, tia_loop, regulator_loop
 and startup benches made like those of the table keep every other defect
-within those rows' limits, the least margin being the regulator's 45.9
-degrees at ff_hot with four core fingers open.
+within those rows' limits, the least margin being the regulator's 45.0
+degrees at ff_hot with four core fingers open, at the damper loop's
+crossing near 40 MHz.
 
 The table below gives the rows each defect moves out of its limit, what
 the self-test must report, and the report of ``make coverage`` on this
-revision (23:37 to 00:01, alone on the machine). The faults' run ends
-SIGNOFF FAIL, because the dead damper is a fault that the self-test
-misses, as expected below, and make ends without error. The clean copy
-passes at all three corners (1021). The status word is given in decimal
-in parentheses. The binding rows of the table above were run on the
-previous revision, not again on this one; this revision changes no
-circuit of the channel, only the self-test's VTH_B and the options of the
-self-test benches.
+revision (09:40 to 10:14, beside ``make datasheet`` for its first 13
+minutes). The faults' run ends SIGNOFF FAIL, because the dead damper is a
+fault that the self-test misses, as expected below, and make ends without
+error. The clean copy passes at all three corners (1021). The status word
+is given in decimal in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -640,7 +627,7 @@ self-test benches.
      - fail
      - caught (421)
      - caught (437)
-     - caught (437)
+     - caught (421)
    * - Injector bit 0 dead
      - injector accuracy at all three
      - fail
@@ -666,8 +653,9 @@ unit of the low-gain leg lowers the gain ratio by about 0.17 dB, which
 leaves it inside the ratio steps' edges, so the part is good and passes.
 With the low-gain leg at three units, step 5 fails at every corner (493);
 at ss_cold the low-gain step also passes over VTH_B, so step 4 fails too
-(461). On the previous revision, with VTH_B 205 mV below VTREF, step 4 also
-failed at tt.
+(461). On an earlier revision, with VTH_B 205 mV below VTREF, step 4 also
+failed at tt. With the low-gain gate never closing, steps 3 and 6 fail at
+every corner, and step 5 fails as well at tt and ff_hot (421).
 
 The dead damper is expected to be an escape. It softens the rail in the
 signal band without moving the settled step that the self-test compares,

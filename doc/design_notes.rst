@@ -202,6 +202,120 @@ When test mode ends, XKGP charges the cascode gates from VNW, which dips
 receive figures after a self-test are therefore those of a settled channel
 only about 60 us after TEST_EN falls. This is not changed.
 
+2.9 Regulator loops cancelling at the handover
+----------------------------------------------
+
+The regulator_loop bench first probed the OTA loop with the damper's sense
+grounded and the damper loop with the OTA's input held, so each loop ran
+without the other, which never happens in the product, and it read 50.3
+degrees at tt. Probed with the other loop running, each loop had 22 to 25
+degrees at tt, ss_cold and ff_hot and 18.4 degrees at ff_high_cold, and the
+rail at the core peaked at 1030 Ohm near 72 kHz at tt. A 20 uA step drawn
+from the rail rang with a period of 14 us and a damping ratio of about
+0.16.
+
+The OTA loop crosses over near 60 kHz, and the damper's AC coupling came in
+at the same frequencies: C1 near 11 kHz, the load's gate filter (CL) near
+21 kHz and C2 near 50 kHz. Above CL's corner the load turns from a diode
+into a current source, so the damper's gain keeps rising up to the band.
+Where the OTA loop handed the rail over, the damper's loop therefore rose
+through one with about 160 degrees of phase lead, nearly opposite the OTA
+loop's phase, and the two partly cancelled. The figures at tt went as
+follows, from scratch copies of the regulator in the bench's deck. Half of
+XCC, which moves the OTA loop's crossover up to 77 kHz, gave 20.2 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - C1, CL, C2 (pF)
+     - OTA loop (deg)
+     - Damper loop, least (deg)
+     - Rail peak below 1 MHz (Ohm)
+     - Rail, 1.3 to 3.9 MHz (Ohm)
+   * - 8, 4, 1.3
+     - 22.0
+     - 22.1
+     - 1030
+     - 58.6
+   * - 8, 4, 11
+     - 43.8
+     - 47.7
+     - 392
+     - 56.7
+   * - 16, 4, 11
+     - 47.7
+     - 49.2
+     - 357
+     - 56.3
+   * - 8, 8, 11
+     - 31.5
+     - 34.2
+     - 417
+     - 57.9
+   * - 8, 2, 11
+     - 56.9
+     - 49.4
+     - 379
+     - 56.1
+   * - 8, 0.5, 11
+     - 75.2
+     - 49.6
+     - 369
+     - 87.1
+   * - 8, 1.6, 8
+     - 60.4
+     - 49.5
+     - 385
+     - 58.1
+
+C2 is now 8 pF, which puts its corner near 11 kHz beside C1's, and CL is
+1.6 pF, so the load stays a diode up to about 54 kHz and the damper's gain
+rises only once the OTA loop has crossed over. A smaller CL gives more
+margin but lets the rail rise in the band, as the 0.5 pF row shows. The
+bench now probes the OTA loop with DSENSE on the rail and the damper loop
+with VSENSE on the rail, beside the composite, and prints the rail's peak
+impedance from 1 kHz to 1 MHz as a recorded figure.
+
+At tt the OTA loop now has 60.4 degrees at 63 kHz, the damper loop 68
+degrees where it rises through one near 98 kHz, and the rail peaks at
+385 Ohm near 87 kHz, under the 690 Ohm of the rail with both loops open.
+In a scratch transient the 20 uA step now overshoots by 7 to 9% at tt,
+ss_cold and ff_hot, a damping ratio of about 0.6.
+Over the corners and crossings the OTA loop keeps 58 to 65 degrees, and the
+least margin of the row, 47.4 degrees at ff_high_cold, is the damper loop's
+crossing near 40 MHz, which the change moved by under one degree. The rail
+in the band, the supply rejection and the noise moved as follows (the
+sign-off run and ``make crossings`` on this revision).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before, tt, ss_cold, ff_hot
+     - Now, tt, ss_cold, ff_hot
+     - Now, over the crossings
+   * - Rail, 1.3 to 3.9 MHz (Ohm)
+     - 59, 53, 66
+     - 58, 51, 68
+     - 44 to 74 (47 to 76 before)
+   * - VDD to OUT (dB)
+     - -42.0, -32.8, -42.9
+     - -42.6, -34.0, -43.5
+     - -43.3 to -36.8 (-42.6 to -35.4 before)
+   * - Input noise (nArms)
+     - 0.872, 0.761, 1.015
+     - 0.878, 0.766, 1.022
+     - 0.755 to 1.020 (0.751 to 1.014 before)
+   * - Settling (us)
+     - 3.03, 6.11, 2.71
+     - 2.97, 6.29, 2.45
+     - 2.58 to 5.53 (2.89 to 5.15 before)
+
+The self-test moved little. Without mismatch the ratio step at 20/23
+leaves 4.64 mV at ss_cold in place of 4.87 mV (an open row), its edges
+there moved by 0.02 dB, and the least margins and counts of ``make
+mismatch`` stayed as they were.
+
 3. Benches
 ==========
 
@@ -572,17 +686,17 @@ tabulated in Corners and extraction, 4. In short:
      - ss_cold (40 samples)
      - ff_hot (100 samples)
    * - Least margin of the four threshold steps (mV)
-     - 35.30
-     - 35.95
-     - 20.92
+     - 35.29
+     - 35.93
+     - 20.90
    * - Margin, ratio step at 20/23 (mV)
-     - 1.47 least, 6.23 mean, 2.47 sigma
-     - 0.66 least, 6.86 mean, 2.66 sigma
-     - -0.82 least, 6.77 mean, 2.72 sigma
+     - 1.47 least, 6.22 mean, 2.46 sigma
+     - 0.66 least, 6.84 mean, 2.66 sigma
+     - -0.82 least, 6.77 mean, 2.73 sigma
    * - Margin, ratio step at 22/23 (mV)
-     - 2.98 least, 6.91 mean, 2.51 sigma
-     - 1.36 least, 6.35 mean, 2.64 sigma
-     - -1.20 least, 5.43 mean, 2.79 sigma
+     - 2.98 least, 6.86 mean, 2.50 sigma
+     - 1.36 least, 6.30 mean, 2.66 sigma
+     - -1.20 least, 5.41 mean, 2.80 sigma
 
 Each bound stands beside its row in signoff/cmut_rx.toml and covers only
 what the bench can't see. The threshold steps' bound (5 mV) is four sigma
@@ -594,8 +708,8 @@ search. The comparator's offset, its scale and every systematic part of
 the steps are inside the measured figures and in no bound.
 
 Taking each margin over the samples as normal and adding the decision
-noise gives the share of good parts that fail a step: about 2% at tt, 2%
-at ss_cold and 5% at ff_hot in all, and none worth naming for the
+noise gives the share of good parts that fail a step: about 2% at tt,
+2.5% at ss_cold and 5% at ff_hot in all, and none worth naming for the
 threshold steps. These are estimates from the mean and sigma, not counts.
 Three of 100 samples at ff_hot fail a ratio step outright. The margin's
 spread, about 0.16 dB of gain ratio, is the part's own gain-step spread
@@ -669,10 +783,10 @@ crossings`` at the crossings, all on this revision.
    * - ss_cold
      - 20.01
      - 20.77
-     - 0.75
-     - 20.50 to 21.19
-     - 19.75 to 20.44
-     - 0.75 and 0.56
+     - 0.76
+     - 20.52 to 21.18
+     - 19.76 to 20.43
+     - 0.76 and 0.57
    * - ff_hot
      - 20.22
      - 20.94
@@ -682,14 +796,14 @@ crossings`` at the crossings, all on this revision.
      - 0.81 and 0.44
    * - ss_low_cold
      - 20.35
-     - 20.82
+     - 20.83
      - 0.47
      - 20.59 to 21.27
      - 20.11 to 20.80
      - 1.11 and 0.20
    * - ff_low_hot
      - 19.68
-     - 20.78
+     - 20.77
      - 1.10
      - 20.63 to 21.35
      - 19.53 to 20.25
@@ -698,9 +812,9 @@ crossings`` at the crossings, all on this revision.
      - 20.17
      - 20.93
      - 0.76
-     - 20.56 to 21.29
-     - 19.79 to 20.53
-     - 0.79 and 0.47
+     - 20.56 to 21.30
+     - 19.79 to 20.54
+     - 0.79 and 0.46
    * - ff_high_cold
      - 19.94
      - 20.77

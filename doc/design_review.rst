@@ -115,11 +115,11 @@ tia_core and feedback_bank extracted and the other blocks schematic.
        The schematic showed 630 to 700 Ohm at tt.
      - Weakens the g_m = g_mn + g_mp technique and the noise
      - A rail damper in the regulator: an AC-coupled gain stage on VSENSE
-       drives a shunt pfet on VREG. The regulator bench probes both loops at
-       VSENSE and prints the rail impedance, held by the project's own row
+       drives a shunt pfet on VREG. The regulator bench probes both loops
+       and prints the rail impedance, held by the project's own row
        rail_impedance (at most 130 Ohm).
-     - regulator_loop, rail_impedance_ohm = 59 (66 at ff_hot),
-       phase_margin_deg = 50.4
+     - regulator_loop, rail_impedance_ohm = 58 (68 at ff_hot),
+       phase_margin_deg = 49.5
    * - 13
      - No bench makes the upper threshold trip, so a comparator that never
        trips at VTH_B passes, and a step above the window is read as a pass.
@@ -199,14 +199,14 @@ Corners and extraction and the README.
    * - 19
      - The regulator's stability row read the first unity crossing of the
        OTA loop and the damper together.
-     - regulator_loop probes the OTA loop with the damper's path opened,
-       the damper loop and the composite, and prints the margin at every
+     - regulator_loop probes the OTA loop and the damper loop, each with
+       the other running, and the composite, and prints the margin at every
        unity crossing, the least gain of any dip and the count of
        crossings. A loop whose gain encircles -1 gets a negative margin.
        The measurement's tests include a loop with a dip under one, a
        band-pass loop and an unstable loop.
-     - regulator_loop, phase_margin_deg = 50.4 (composite), OTA alone
-       87.6 at 123 kHz
+     - regulator_loop, phase_margin_deg = 49.5 (damper loop near 42 MHz),
+       OTA loop 60.4 at 63 kHz
    * - 20
      - The damper drew 137 uA of the 0.325 mA supply.
      - Current-source load and a smaller shunt. The damper draws about
@@ -352,6 +352,12 @@ sign-off run of the README unless another run is named.
        4.3).
      - ``make mismatch``, comparator_offset, 120 samples measured, worst
        4.8 mV (bound 8 mV)
+   * - 33
+     - Run together, the OTA and damper loops cancelled near 70 kHz (22
+       degrees at tt). The bench had probed each without the other.
+     - Rail rings
+     - C2 8 pF, CL 1.6 pF (design notes, 2.9)
+     - regulator_loop, OTA loop 60.4 degrees
 
 4. Checked and left as planned
 ==============================

@@ -37,3 +37,12 @@ def control_lines(deck):
     start = next(i for i, line in enumerate(lines) if line.startswith("save "))
     stop = lines.index(".endc")
     return lines[start:stop]
+
+
+def lines_between(deck, first, last):
+    """The lines of DECK from the one starting with FIRST up to the next starting with LAST."""
+    with open(deck) as handle:
+        lines = handle.read().splitlines()
+    start = next(i for i, line in enumerate(lines) if line.startswith(first))
+    stop = next(i for i, line in enumerate(lines) if i > start and line.startswith(last))
+    return lines[start:stop]

@@ -9,7 +9,7 @@ import re
 import numpy as np
 import pytest
 
-from deck_figures import deck_output
+from deck_figures import deck_output, lines_between
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "regulator_loop.sp")
@@ -21,11 +21,7 @@ HIGH_FREQUENCY, HIGH_CAPACITANCE = 100e3, 10e-9
 
 def measurement_lines():
     """The bench's own rail impedance lines, from the test source's start to its release."""
-    with open(DECK) as handle:
-        lines = handle.read().splitlines()
-    start = next(i for i, line in enumerate(lines) if line.startswith("alter @I_rail[acmag] = 1"))
-    stop = next(i for i, line in enumerate(lines) if line.startswith("alter @I_rail[acmag] = 0"))
-    return lines[start:stop]
+    return lines_between(DECK, "alter @I_rail[acmag] = 1", "alter @I_rail[acmag] = 0")
 
 
 def inductance(frequency, capacitance):

@@ -83,29 +83,29 @@ are the worst of 20 mismatch samples at each corner.
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Transimpedance at 2.6 MHz, high gain (dBOhm) | at least 100 | 103.00 | 103.60 | 102.23 |
-| Flatness, 1.3 to 3.9 MHz (dB) | at most 3 | 1.31 | 1.44 | 1.22 |
+| Flatness, 1.3 to 3.9 MHz (dB) | at most 3 | 1.32 | 1.45 | 1.22 |
 | Gain step at 2.6 MHz (dB) | 19 to 21 | 20.14 | 20.01 | 20.22 |
-| Input-referred noise, 1.3 to 3.9 MHz (nArms) | at most 1.2 (0.9 stretch) | 0.87 | 0.76 | 1.02 |
-| THD at low gain, 30 uApp (dB) | at most -40 | -65.0 | -69.2 | -61.5 |
+| Input-referred noise, 1.3 to 3.9 MHz (nArms) | at most 1.2 (0.9 stretch) | 0.88 | 0.77 | 1.02 |
+| THD at low gain, 30 uApp (dB) | at most -40 | -65.0 | -69.1 | -61.5 |
 | Injected current error (%) | at most 10 | 4.7 | 6.3 | 3.8 |
 | Supply current, high gain, test off (mA) | at most 0.55 (0.22 stretch) | 0.251 | | |
 | Whole channel in transient, Zt (dBOhm) | at least 100 | 103.00 | | |
 | Self-test reports pass | 1 | 1 | 1 | 1 |
 | Self-test reports fail for CODE_HIGH = 0 | 1 | 1 | 1 | 1 |
-| TIA phase margin, worst gain (deg) | at least 45 | 66.6 | 66.5 | 67.4 |
-| Regulator phase margin, worst loop and crossing (deg) | at least 45 | 50.3 | 52.0 | 49.3 |
-| Settling from power-up and RX_EN (us) | at most 20 | 3.0 | 6.1 | 2.7 |
+| TIA phase margin, worst gain (deg) | at least 45 | 66.5 | 66.4 | 67.4 |
+| Regulator phase margin, worst loop and crossing (deg) | at least 45 | 49.5 | 51.3 | 48.3 |
+| Settling from power-up and RX_EN (us) | at most 20 | 3.0 | 6.3 | 2.5 |
 | Upper-threshold step fails for CODE_HIGH = 2 (project row) | 1 | 1 | 1 | 1 |
-| VREG impedance, 1.3 to 3.9 MHz (Ohm, project row) | at most 130 | 59 | 53 | 66 |
-| VDD to OUT, 1.3 to 3.9 MHz (dB, project row) | at most -30 | -42.0 | -32.8 | -42.9 |
+| VREG impedance, 1.3 to 3.9 MHz (Ohm, project row) | at most 130 | 58 | 51 | 68 |
+| VDD to OUT, 1.3 to 3.9 MHz (dB, project row) | at most -30 | -42.6 | -34.0 | -43.5 |
 | Injector release after the decision (ns, project row) | at least 10 | 28.3 | 37.0 | 20.8 |
 | VNW move from receive to test mode (mV, project row) | at most 5 | 0.014 | 0.022 | 0.21 |
 | Comparator offset alone, threshold mode and each counted ratio position (mV, project row) | at most 8 | 3.1 | 4.6 | 4.2 |
 | Least decision margin, four threshold steps (mV, project row) | at least 5 | 35.3 | 35.9 | 23.4 |
 | Ratio step against 20/23 of the held step, margin (mV, project row) | at least 5 | 2.13 | 1.13 | 3.11 |
 | Ratio step against 22/23 of the held step, margin (mV, project row) | at least 5 | 2.98 | 2.96 | 0.75 |
-| Model against transistors, Zt at 2.6 MHz (dB) | at most 0.5 | 0.0014 | 0.0013 | 0.0015 |
-| Model's own gain step at 2.6 MHz (dB, project row) | 19 to 21 | 20.14 | 20.01 | 20.22 |
+| Model against transistors, Zt at 2.6 MHz (dB) | at most 0.5 | 0.0015 | 0.0015 | 0.0015 |
+| Model's own gain step at 2.6 MHz (dB, project row) | 19 to 21 | 20.14 | 20.01 | 20.23 |
 | Failed checks of the sequencer bench around the model | 0 | 0 | | |
 | Sequencer outputs unknown after reset in Icarus | 0 | 0 | | |
 | Routing violations of the sequencer | 0 | 0 | | |
@@ -117,19 +117,28 @@ fixed-seed mismatch samples at each corner, like the injector row. The
 ratio rows are measured from each ratio step's own flip, over the eight
 counted cycles of the sequence. Both stand open in signoff/pending: the
 ratio step against 20/23 of the held step leaves under 5 mV at ss_cold
-even without mismatch (4.9 mV), and the one against 22/23 leaves 5.6 mV at
+even without mismatch (4.6 mV), and the one against 22/23 leaves 5.6 mV at
 ff_hot, which mismatch samples fall under. The window is placed so that,
 mapped to 2.6 MHz, it stays inside the specification's 19 to 21 dB at every
 corner and crossing. The margins then spread about 2.5 mV sigma, from the
 part's own gain-step spread (0.09 dB) and the test's own spread (about
 0.13 dB, the injector's ratio of code 1 to code 12 and the comparator's
 ratio-mode offset), and reach past the edges, so the self-test rejects some
-good parts: about 2% at tt and ss_cold and 5% at ff_hot by a normal fit
+good parts: about 2% at tt, 2.5% at ss_cold and 5% at ff_hot by a normal fit
 of the margins of `make mismatch`, in which 3 of 100 good parts at ff_hot
-fail a ratio step (Corners and extraction, 4). Both
-stretch goals are missed. The rail damper draws about 55 uA, and the core's
-160 uA sets both the supply current and the noise, so the two goals pull
-against each other (design notes, 2.7). The drawn blocks pass their
+fail a ratio step (Corners and extraction, 4).
+
+The regulator row is the least margin at any unity crossing of the OTA
+loop and of the rail damper's loop, each probed with the other running,
+and of the two probed together. It is set by the damper loop's crossing
+near 40 MHz. Where the OTA loop hands the rail to the damper, near 60 kHz,
+it keeps 60.4, 62.0 and 61.7 degrees at tt, ss_cold and ff_hot, and the
+rail at the core peaks below the band at 385, 333 and 426 Ohm near 85 kHz,
+a figure that the bench records and no row holds (design notes, 2.9).
+
+Both stretch goals are missed. The rail damper draws about 55 uA, and the
+core's 160 uA sets both the supply current and the noise, so the two goals
+pull against each other (design notes, 2.7). The drawn blocks pass their
 own sign-off, `signoff/tia_core.toml` (open-loop gain A of at least 30) and
 `signoff/feedback_bank.toml` (the bank's resistance ratio), with DRC, LVS
 and extraction. Corners and extraction compares the extracted and schematic

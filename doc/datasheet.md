@@ -27,10 +27,10 @@ reports pass or fail on one serial pin.
 
 - Transimpedance of 103.0 dBOhm at 2.6 MHz (high gain, tt), 102.2 dBOhm worst corner
 - Gain step of 20.1 dB between the settings, 20.0 to 20.2 dB over corners
-- Input-referred noise of 0.87 nArms from 1.3 to 3.9 MHz (tt), 1.02 nArms worst corner
+- Input-referred noise of 0.88 nArms from 1.3 to 3.9 MHz (tt), 1.02 nArms worst corner
 - THD of -61 dB or better at 30 uApp, low gain
 - 0.25 mA from 1.8 V in receive, RX_EN power-down
-- Start-up within 6.1 us from power-up or RX_EN at every corner
+- Start-up within 6.3 us from power-up or RX_EN at every corner
 - Self-test with a 1.0 uA-a-step injector, an offset-cancelled comparator (1.1 to 1.7 mV sigma in the threshold mode, 40 samples a corner), six steps including a ratiometric gain-step check, and a 10-bit status word
 - Inverter core and feedback bank drawn in Magic and signed off extracted, the sequencer placed and routed on sky130hd
 - Real-number SystemVerilog model of the channel fitted at each corner
@@ -126,20 +126,21 @@ over mismatch samples where the run column says so. The runs are
 | Transimpedance, high gain | 2.6 MHz | 102.23 | 103.01 | 103.60 | dBOhm | S, extracted |
 | Transimpedance, high gain, mismatch | 2.6 MHz, tt, 20 samples | 102.95 | | 103.04 | dBOhm | M, extracted |
 | Transimpedance, low gain | 2.6 MHz | 82.00 | 82.87 | 83.59 | dBOhm | S (model bench), extracted |
-| Flatness, high gain | 1.3 to 3.9 MHz | 1.22 | 1.31 | 1.44 | dB | S, extracted |
+| Flatness, high gain | 1.3 to 3.9 MHz | 1.22 | 1.32 | 1.45 | dB | S, extracted |
 | Gain step | 2.6 MHz | 20.02 | 20.14 | 20.23 | dB | S, extracted |
 | Gain step, mismatch | 2.6 MHz, tt, 20 samples | 20.01 | | 20.35 | dB | M, extracted |
-| Input-referred noise | 1.3 to 3.9 MHz, high gain, .noise | 0.761 | 0.872 | 1.015 | nArms | S, extracted |
-| Input-referred noise density | white level of the fit, high gain | 0.317 | 0.356 | 0.406 | pA/rtHz | S (model bench), model |
-| THD, low gain | 30 uApp at 2.6 MHz | -69.2 | -65.0 | -61.4 | dB | S, extracted |
+| Input-referred noise | 1.3 to 3.9 MHz, high gain, .noise | 0.766 | 0.878 | 1.022 | nArms | S, extracted |
+| Input-referred noise density | white level of the fit, high gain | 0.319 | 0.358 | 0.409 | pA/rtHz | S (model bench), model |
+| THD, low gain | 30 uApp at 2.6 MHz | -69.1 | -65.0 | -61.5 | dB | S, extracted |
 | Supply current, receive | high gain, test off, tt | | 0.251 | | mA | S, extracted |
 | Supply current, receive, mismatch | tt, 20 samples | 0.214 | | 0.265 | mA | M, extracted |
 | Supply current, power-down | RX_EN low, IREF still sourced | 10.00 | 10.00 | 10.57 | uA | D, extracted |
-| Phase margin, TIA loop | worse gain | 65.8 | 66.0 | 66.8 | deg | S, extracted |
-| Phase margin, regulator | worst loop and crossing | 49.4 | 50.4 | 52.2 | deg | S, extracted |
-| Rail impedance at the core | 1.3 to 3.9 MHz | 53 | 59 | 66 | Ohm | S, extracted |
-| VDD to OUT | 1.3 to 3.9 MHz, worse gain | -42.5 | -41.6 | -32.7 | dB | S, extracted |
-| Settling | from power-up and from RX_EN | 2.71 | 3.03 | 6.11 | us | S, extracted |
+| Phase margin, TIA loop | worse gain | 66.4 | 66.5 | 67.4 | deg | S, extracted |
+| Phase margin, regulator | worst loop and crossing, each loop probed with the other running | 48.3 | 49.5 | 51.3 | deg | S, extracted |
+| Rail impedance at the core | 1.3 to 3.9 MHz | 51 | 58 | 68 | Ohm | S, extracted |
+| Rail impedance at the core, peak | 1 kHz to 1 MHz, both loops closed | 333 | 385 | 426 | Ohm | S, extracted |
+| VDD to OUT | 1.3 to 3.9 MHz, worse gain | -43.5 | -42.6 | -34.0 | dB | S, extracted |
+| Settling | from power-up and from RX_EN | 2.45 | 2.97 | 6.29 | us | S, extracted |
 | Injected current error | any code, before trim, 20 samples | | 4.7 | 6.3 | % | S, extracted |
 | Comparator offset alone | worst of the threshold mode and each counted ratio position, 20 samples | | 3.1 | 4.6 | mV | S, schematic |
 | Self-test decision margin | least of four threshold steps, 20 samples | 23.4 | 35.3 | | mV | S, extracted |
@@ -147,7 +148,7 @@ over mismatch samples where the run column says so. The runs are
 | Ratio step margin, 22/23 of the held step | least of 20 samples | 0.75 | 2.98 | | mV | S, extracted |
 | VNW move in test mode | DC, either sign | | 0.014 | 0.21 | mV | S, extracted |
 | Injector release after the decision | after STEER falls | 20.8 | 28.3 | 37.0 | ns | S, extracted |
-| Model against transistors | Zt at 2.6 MHz, high gain | | 0.0014 | 0.0015 | dB | S, model |
+| Model against transistors | Zt at 2.6 MHz, high gain | | 0.0015 | 0.0015 | dB | S, model |
 
 The power-down current includes the 10 uA of IREF, which the bench keeps
 sourcing from VDD, so the channel's own leakage is under 0.6 uA. The rows that the specification sets are met at every
@@ -229,9 +230,10 @@ falls 32.3 us (84 cycles) after it. A good part reports 1111111101.
 ## 8. Typical characteristics
 
 The figures of this section and of section 9 are drawn by doc/plots.py from
-the runs of `make datasheet` on this revision (00:10 to 00:18, in a clone
-of its own). The THD sweep goes past the specified input: at ff_hot its
-30 uA peak point (60 uApp, twice the specified 30 uApp) reads -39.1 dB.
+the runs of `make datasheet` on this revision (09:40 to 09:53, beside a
+`make coverage` run). The THD sweep goes past the specified input: at
+ff_hot its 30 uA peak point (60 uApp, twice the specified 30 uApp) reads
+-39.1 dB.
 
 The transimpedance at both gains, from the extracted channel's ac runs and
 from a tone sweep of the fitted model at each corner (`make datasheet`,
@@ -265,7 +267,7 @@ the kit's OpenROAD flow on sky130hd, timed at the slow (ss, -40 C, 1.60 V)
 and fast (ff, -40 C, 1.95 V) libraries with a 5% derate, on a die of
 79.2 um by 79.2 um with 2850 um2 of cells (`make datasheet`). It routes with no
 DRC or antenna violation, with a worst setup slack of 11.97 ns and a worst
-hold slack of 0.108 ns (S, the flow bench).
+hold slack of 0.113 ns (S, the flow bench).
 
 ![tia_core layout](figures/layout_tia_core.png)
 
@@ -284,20 +286,20 @@ below (S, the model bench).
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
 | Transimpedance at low frequency, high gain | 153.8 | 166.2 | 139.7 | kOhm |
-| Natural frequency, high gain | 17.65 | 17.38 | 17.82 | MHz |
-| Damping, high gain | 1.610 | 1.667 | 1.567 | |
-| Transimpedance at low frequency, low gain | 13.91 | 15.11 | 12.60 | kOhm |
-| Natural frequency, low gain | 57.66 | 57.12 | 57.70 | MHz |
-| Damping, low gain | 0.694 | 0.697 | 0.702 | |
-| Input noise, white level | 0.356 | 0.317 | 0.406 | pA/rtHz |
-| Input noise, corner of the rise | 2.38 | 2.46 | 2.29 | MHz |
+| Natural frequency, high gain | 17.95 | 17.69 | 18.13 | MHz |
+| Damping, high gain | 1.638 | 1.697 | 1.594 | |
+| Transimpedance at low frequency, low gain | 13.91 | 15.11 | 12.59 | kOhm |
+| Natural frequency, low gain | 58.50 | 58.02 | 58.51 | MHz |
+| Damping, low gain | 0.703 | 0.707 | 0.709 | |
+| Input noise, white level | 0.358 | 0.319 | 0.409 | pA/rtHz |
+| Input noise, corner of the rise | 2.37 | 2.45 | 2.29 | MHz |
 | OUT at rest | 0.544 | 0.603 | 0.483 | V |
-| Zt at 2.6 MHz against the transistors | 0.0014 | 0.0013 | 0.0015 | dB |
+| Zt at 2.6 MHz against the transistors | 0.0015 | 0.0015 | 0.0015 | dB |
 
 The model leaves out slewing and clipping beyond the specified input,
 power-up and the regulator, the comparator's noise and metastability,
 injector mismatch and flicker noise below the band. A damping above 1 at
-high gain means two real poles, about 6.1 MHz and 51 MHz at tt. The model's
+high gain means two real poles, about 6.1 MHz and 53 MHz at tt. The model's
 self-test step is the DC transimpedance times the code current, without the
 injector's error. Its comparator takes OUT at STEER's rise and decides on
 the fall, comparing the step with VTREF minus the threshold or with 20/23
@@ -318,8 +320,8 @@ apart from the stretch goals, which the sign-off prints as goals.
 | Item | Figure | Target |
 |---|---|---|
 | Supply current, stretch goal | 0.251 mA at tt | at most 0.22 mA |
-| Noise, stretch goal | 1.015 nArms at ff_hot | at most 0.9 nArms |
-| Ratio step against 20/23 of the held step, margin | 1.13 mV at ss_cold, 20 samples; 4.9 mV at ss_cold without mismatch | at least 5 mV |
+| Noise, stretch goal | 1.022 nArms at ff_hot | at most 0.9 nArms |
+| Ratio step against 20/23 of the held step, margin | 1.13 mV at ss_cold, 20 samples; 4.6 mV at ss_cold without mismatch | at least 5 mV |
 | Ratio step against 22/23 of the held step, margin | 0.75 mV at ff_hot, 20 samples | at least 5 mV |
 
 The ratio window is placed so that, mapped to 2.6 MHz, it lies inside the
@@ -327,5 +329,5 @@ specification's gain step at every corner and crossing. The good parts'
 own spread of gain step and the test's own spread (the injector's ratio
 of code 1 to code 12 and the comparator's ratio-mode offset) then reach
 past its edges, and the self-test would reject about 2% of good parts at
-tt and ss_cold and 5% at ff_hot by a normal fit of the margins (Corners
+tt, 2.5% at ss_cold and 5% at ff_hot by a normal fit of the margins (Corners
 and extraction, 4).
