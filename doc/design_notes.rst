@@ -365,9 +365,18 @@ digit at ss_cold (decision_margin, comparator_offset) and at tt
 self-test benches and 20% less for the strobe bench. The decision_margin
 bench's threshold searches now take 22 strobes in place of 24 at the same
 resolution, and the comparator_offset bench's tighter charge tolerance
-costs 10% (section 4.3). A clean-clone CI of the final revision took
-29 min 50 s alone on 8 cores, 25 min 44 s of it the channel's sign-off
-rows, so it stays only just inside its 30 minutes.
+costs 10% (section 4.3). A clean-clone CI of the revision before the
+regulator change of section 2.9 took 29 min 50 s alone on 8 cores, 25 min
+44 s of it the channel's sign-off rows.
+
+With that change a clean-clone CI took 38 min 16 s alone on 8 cores,
+33 min 53 s of it the channel's sign-off rows, over its 30 minutes. Part
+of it is the regulator. Run as a pair on the same machine, new beside
+previous revision, the decision_margin bench at tt took 105 s against
+94 s and the self-test bench 310 s against 272 s, while the
+comparator_offset bench took 78 s in both. The rest is the machine, on
+which the previous revision's benches already ran slower than the times
+above. The CI time is not yet back under 30 minutes.
 
 4. Self-test
 ============
