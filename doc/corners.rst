@@ -360,8 +360,8 @@ mapped to 2.6 MHz at each crossing, is given in the design notes, 4.7.
 with the core and bank extracted. Each sample's seed is its number, so
 sample 35 is the same draw at every corner, and samples 1 to 20 repeat the
 sign-off run's. Every run was made on this revision, alone on the
-machine (08:21 to 09:38). The decision_margin runs miss the ratio rows' bounds in some
-samples, so make ends with an error.
+machine (08:21 to 09:38). The decision_margin runs miss the ratio rows'
+bounds in some samples, so make ends with an error.
 
 .. list-table::
    :header-rows: 1
@@ -410,10 +410,10 @@ samples, so make ends with an error.
 Every row that these runs hold is met in every sample but the two ratio
 rows. The comparator's worst offset over 120 samples, 4.8 mV, stays under
 its 8 mV bound, and the threshold steps keep 20.9 mV or more over 180
-samples. In the first run of this revision's comparator_offset bench,
-ff_hot sample 24 read -12.1 mV and gave no figure; a 0.25 ns step read
--3.5 mV there, and the bench now runs with a tighter charge tolerance
-(design notes, 4.3).
+samples. With the simulator's default charge tolerance, an earlier run of
+the comparator_offset bench read -12.1 mV at ff_hot sample 24 and gave no
+figure; a 0.25 ns step read -3.5 mV there, and the bench now runs with a
+tighter charge tolerance (design notes, 4.3).
 
 The margins of the self-test's steps over the decision_margin samples are
 given below. A good part fails a step when its margin, less the decision
