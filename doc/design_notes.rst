@@ -79,7 +79,7 @@ rail sat 38 mV low when the window closed. The main loop then had to move
 VREG against the damper, whose AC coupling follows slow changes with a
 15 us time constant. The pre-bias copy now covers the core and the shunt
 current (a 1/22 copy), and the window was lengthened to about 5 us at
-every corner. Settling is 2.7 to 6.2 us.
+every corner. Settling then came to 2.7 to 6.2 us.
 
 2.4 Injector mismatch at ss_cold
 --------------------------------

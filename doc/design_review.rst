@@ -81,6 +81,7 @@ tia_core and feedback_bank extracted and the other blocks schematic.
    * - 8
      - Both StrongARM pairs on one tail weigh their inputs by their own
        common mode, which moves the window edges.
+     - Erodes the self-test windows
      - Each pair had its own tail. The comparator is now one preamplifier
        and one latch pair behind sampling capacitors, so the threshold
        arrives as a charge step and no second pair weighs it (case 23).
@@ -354,8 +355,8 @@ sign-off run of the README unless another run is named.
        4.8 mV (bound 8 mV)
    * - 33
      - Run together, the OTA and damper loops cancelled near 70 kHz (22
-       degrees at tt). The bench had probed each without the other.
-     - Rail rings
+       degrees at tt), and the rail rang. The bench had probed each
+       without the other.
      - C2 8 pF, CL 1.6 pF (design notes, 2.9)
      - regulator_loop, OTA loop 60.4 degrees
 

@@ -94,13 +94,13 @@ are the worst of 20 mismatch samples at each corner.
 | Self-test reports fail for CODE_HIGH = 0 | 1 | 1 | 1 | 1 |
 | TIA phase margin, worst gain (deg) | at least 45 | 66.5 | 66.4 | 67.4 |
 | Regulator phase margin, worst loop and crossing (deg) | at least 45 | 49.5 | 51.3 | 48.3 |
-| Settling from power-up and RX_EN (us) | at most 20 | 3.0 | 6.3 | 2.5 |
+| Settling, VREG within 1% of its final level, after a 1 us supply ramp or RX_EN's rise (us) | at most 20 | 3.0 | 6.3 | 2.5 |
 | Upper-threshold step fails for CODE_HIGH = 2 (project row) | 1 | 1 | 1 | 1 |
 | VREG impedance, 1.3 to 3.9 MHz (Ohm, project row) | at most 130 | 58 | 51 | 68 |
 | VDD to OUT, 1.3 to 3.9 MHz (dB, project row) | at most -30 | -42.6 | -34.0 | -43.5 |
 | Injector release after the decision (ns, project row) | at least 10 | 28.3 | 37.0 | 20.8 |
 | VNW move from receive to test mode (mV, project row) | at most 5 | 0.014 | 0.022 | 0.21 |
-| Comparator offset alone, threshold mode and each counted ratio position (mV, project row) | at most 8 | 3.1 | 4.6 | 4.2 |
+| Comparator offset alone, threshold mode with VTH_A (THSEL 0) and each counted ratio position (mV, project row) | at most 8 | 3.1 | 4.6 | 4.2 |
 | Least decision margin, four threshold steps (mV, project row) | at least 5 | 35.3 | 35.9 | 23.4 |
 | Ratio step against 20/23 of the held step, margin (mV, project row) | at least 5 | 2.13 | 1.13 | 3.11 |
 | Ratio step against 22/23 of the held step, margin (mV, project row) | at least 5 | 2.98 | 2.96 | 0.75 |
@@ -166,7 +166,7 @@ The self-test levels are given below. The thresholds are set below VTREF
 | Ratio steps | low-gain step held at code 12, CODE_HIGH compared with 20/23 (THSEL 0) and 22/23 (THSEL 1) of it |
 
 The comparator samples OUT's step and cancels its own offset, 1.1 to 1.7 mV
-sigma over the corners in the threshold mode. A part fails step 1 at every
+sigma over the corners in the threshold mode with VTH_A. A part fails step 1 at every
 corner when its high-gain transimpedance lies under 100.0 dBOhm. The ratio
 steps fail a part whose ratio of settled transimpedances, per unit of
 current, lies outside about 20.5 to 21.3 dB (the edges as measured, with

@@ -30,8 +30,8 @@ reports pass or fail on one serial pin.
 - Input-referred noise of 0.88 nArms from 1.3 to 3.9 MHz (tt), 1.02 nArms worst corner
 - THD of -61 dB or better at 30 uApp, low gain
 - 0.25 mA from 1.8 V in receive, RX_EN power-down
-- Start-up within 6.3 us from power-up or RX_EN at every corner
-- Self-test with a 1.0 uA-a-step injector, an offset-cancelled comparator (1.1 to 1.7 mV sigma in the threshold mode, 40 samples a corner), six steps including a ratiometric gain-step check, and a 10-bit status word
+- Start-up within 6.3 us after a 1 us supply ramp or RX_EN's rise at every corner
+- Self-test with a 1.0 uA-a-step injector, an offset-cancelled comparator (1.1 to 1.7 mV sigma in the threshold mode with VTH_A, 40 samples a corner), six steps including a ratiometric gain-step check, and a 10-bit status word
 - Inverter core and feedback bank drawn in Magic and signed off extracted, the sequencer placed and routed on sky130hd
 - Real-number SystemVerilog model of the channel fitted at each corner
 
@@ -140,9 +140,9 @@ over mismatch samples where the run column says so. The runs are
 | Rail impedance at the core | 1.3 to 3.9 MHz | 51 | 58 | 68 | Ohm | S, extracted |
 | Rail impedance at the core, peak | 1 kHz to 1 MHz, both loops closed | 333 | 385 | 426 | Ohm | S, extracted |
 | VDD to OUT | 1.3 to 3.9 MHz, worse gain | -43.5 | -42.6 | -34.0 | dB | S, extracted |
-| Settling | from power-up and from RX_EN | 2.45 | 2.97 | 6.29 | us | S, extracted |
+| Settling | VREG within 1% of its final level, after a 1 us supply ramp or RX_EN's rise | 2.45 | 2.97 | 6.29 | us | S, extracted |
 | Injected current error | any code, before trim, 20 samples | | 4.7 | 6.3 | % | S, extracted |
-| Comparator offset alone | worst of the threshold mode and each counted ratio position, 20 samples | | 3.1 | 4.6 | mV | S, schematic |
+| Comparator offset alone | worst of the threshold mode with VTH_A (THSEL 0) and each counted ratio position, 20 samples | | 3.1 | 4.6 | mV | S, schematic |
 | Self-test decision margin | least of four threshold steps, 20 samples | 23.4 | 35.3 | | mV | S, extracted |
 | Ratio step margin, 20/23 of the held step | least of 20 samples | 1.13 | 2.13 | | mV | S, extracted |
 | Ratio step margin, 22/23 of the held step | least of 20 samples | 0.75 | 2.98 | | mV | S, extracted |
@@ -156,6 +156,10 @@ corner, with two exceptions that are goals and not limits. The supply
 current is over the 0.22 mA stretch goal and the noise at ff_hot is over the
 0.9 nArms stretch goal (section 10).
 
+With VTH_B (THSEL 1) the comparator trips further below the threshold,
+beyond the comparator offset row's maximum at ss_cold, and the row does
+not bound it.
+
 ## 7. Operation
 
 ### 7.1 Receive
@@ -167,10 +171,12 @@ and GAIN_HI selects the gain. A current into IN moves OUT down.
 
 RX_EN low turns off the regulator, and VREG falls to within a millivolt of
 VSS, so the core draws no current. After RX_EN rises, or after VDD comes up
-with RX_EN already high, VREG settles within the times of section 6. The
-sequencer must be held in reset until then. It takes RST_N from RX_EN and
-POR_N from the chip's power-good signal, and its outputs take their reset
-values as soon as either is low.
+with RX_EN already high, VREG settles within the times of section 6.
+After a slower supply ramp VREG takes longer to settle, because the
+start-up window closes before the supply is up. The sequencer must be held
+in reset until then. It takes RST_N from RX_EN and POR_N from the chip's
+power-good signal, and its outputs take their reset values as soon as
+either is low.
 
 ### 7.3 Self-test
 
