@@ -30,15 +30,6 @@ def run_deck(folder, name, deck):
     return figures_in(deck_output(folder, name, deck))
 
 
-def control_lines(deck):
-    """A bench's own control section, from its save line to .endc."""
-    with open(deck) as handle:
-        lines = handle.read().splitlines()
-    start = next(i for i, line in enumerate(lines) if line.startswith("save "))
-    stop = lines.index(".endc")
-    return lines[start:stop]
-
-
 def lines_between(deck, first, last):
     """The lines of DECK from the one starting with FIRST up to the next starting with LAST."""
     with open(deck) as handle:
@@ -46,3 +37,8 @@ def lines_between(deck, first, last):
     start = next(i for i, line in enumerate(lines) if line.startswith(first))
     stop = next(i for i, line in enumerate(lines) if i > start and line.startswith(last))
     return lines[start:stop]
+
+
+def control_lines(deck):
+    """A bench's own control section, from its save line to .endc."""
+    return lines_between(deck, "save ", ".endc")

@@ -9,7 +9,7 @@ import re
 import numpy as np
 import pytest
 
-from deck_figures import deck_output, lines_between
+from deck_figures import deck_output, figures_in, lines_between
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "regulator_loop.sp")
@@ -52,11 +52,15 @@ def run_tanks(tmp_path, low_resistance, high_resistance, source="I_rail 0 VREG_C
         ".control",
         "set num_threads=1",
         *measurement_lines(),
+        "echo \"control_end = 1\"",
         ".endc",
         ".end",
     ])
+    lines = deck_output(tmp_path, "tanks.sp", deck)
+    # the deck must run through the bench's lines, so a crash never reads as a missing figure
+    assert figures_in(lines).get("control_end") == 1
     figures = {}
-    for line in deck_output(tmp_path, "tanks.sp", deck):
+    for line in lines:
         match = re.match(r"^(\w+)\s+=\s+([-+0-9.eE]+)\s+(at|with)=", line)
         if match:
             figures[match.group(1)] = float(match.group(2))
